@@ -103,28 +103,4 @@ C {lab_pin.sym} 1680 1070 0 1 {name=l58 lab=cfn}
 C {sg13g2_pr/cap_cmim.sym} 2100 1040 0 0 {name=CFn7 w=6.2u l=6.2u model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2100 1010 0 1 {name=l59 lab=topn}
 C {lab_pin.sym} 2100 1070 0 1 {name=l60 lab=cfn}
-C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CWTp C=25f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 1 {name=l61 lab=topp}
-C {lab_pin.sym} 0 1330 0 1 {name=l62 lab=vss}
-T {wire load estimate, top-plate tree over 15 units} -60 1350 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1300 0 0 {name=CWSp C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 420 1270 0 1 {name=l63 lab=csp}
-C {lab_pin.sym} 420 1330 0 1 {name=l64 lab=vss}
-T {wire load estimate, bottom plates of 7 units} 360 1350 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1300 0 0 {name=CWFp C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 840 1270 0 1 {name=l65 lab=cfp}
-C {lab_pin.sym} 840 1330 0 1 {name=l66 lab=vss}
-T {wire load estimate, bottom plates of 8 units} 780 1350 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1300 0 0 {name=CWTn C=25f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1260 1270 0 1 {name=l67 lab=topn}
-C {lab_pin.sym} 1260 1330 0 1 {name=l68 lab=vss}
-T {wire load estimate, top-plate tree over 15 units} 1200 1350 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 1300 0 0 {name=CWSn C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1680 1270 0 1 {name=l69 lab=csn}
-C {lab_pin.sym} 1680 1330 0 1 {name=l70 lab=vss}
-T {wire load estimate, bottom plates of 7 units} 1620 1350 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1300 0 0 {name=CWFn C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2100 1270 0 1 {name=l71 lab=cfn}
-C {lab_pin.sym} 2100 1330 0 1 {name=l72 lab=vss}
-T {wire load estimate, bottom plates of 8 units} 2040 1350 0 0 0.16 0.16 {}
 T {drafted with tools/draft_sch.py, edited as a schematic since} -400 -500 0 0 0.2 0.2 {}

@@ -78,18 +78,18 @@ C {lab_pin.sym} 1240 260 0 0 {name=l38 lab=ibias}
 C {lab_pin.sym} 1280 290 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1280 260 0 1 {name=l40 lab=vss}
 T {tail 160 uA, 8x reference} 1200 310 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 260 0 0 {name=M1 w=24u l=0.5u ng=4 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 260 0 0 {name=M1 w=128u l=0.5u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1700 230 0 1 {name=l41 lab=fp}
 C {lab_pin.sym} 1660 260 0 0 {name=l42 lab=inp}
 C {lab_pin.sym} 1700 290 0 1 {name=l43 lab=tail}
 C {lab_pin.sym} 1700 260 0 1 {name=l44 lab=vss}
-T {gm/id near 10} 1620 310 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 260 0 0 {name=M2 w=24u l=0.5u ng=4 model=sg13_hv_nmos spiceprefix=X m=1}
+T {64 um2 for 3.7 mv offset at 3 sigma} 1620 310 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 260 0 0 {name=M2 w=128u l=0.5u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 2120 230 0 1 {name=l45 lab=fn}
 C {lab_pin.sym} 2080 260 0 0 {name=l46 lab=inn}
 C {lab_pin.sym} 2120 290 0 1 {name=l47 lab=tail}
 C {lab_pin.sym} 2120 260 0 1 {name=l48 lab=vss}
-T {gm/id near 10} 2040 310 0 0 0.16 0.16 {}
+T {64 um2 for 3.7 mv offset at 3 sigma} 2040 310 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=M5 w=180u l=2u ng=10 model=sg13_hv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 20 550 0 1 {name=l49 lab=fp}
 C {lab_pin.sym} -20 520 0 0 {name=l50 lab=vbp}
@@ -432,20 +432,4 @@ C {lab_pin.sym} 1660 2860 0 0 {name=l270 lab=rst}
 C {lab_pin.sym} 1700 2890 0 1 {name=l271 lab=ibias}
 C {lab_pin.sym} 1700 2860 0 1 {name=l272 lab=vss}
 T {cmfb node to its reference} 1620 2910 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 2860 0 0 {name=CWop C=30f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2100 2830 0 1 {name=l273 lab=outp}
-C {lab_pin.sym} 2100 2890 0 1 {name=l274 lab=vss}
-T {wire load estimate} 2040 2910 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3120 0 0 {name=CWon C=30f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 3090 0 1 {name=l275 lab=outn}
-C {lab_pin.sym} 0 3150 0 1 {name=l276 lab=vss}
-T {wire load estimate} -60 3170 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 420 3120 0 0 {name=CWip C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 420 3090 0 1 {name=l277 lab=inp}
-C {lab_pin.sym} 420 3150 0 1 {name=l278 lab=vss}
-T {wire load estimate} 360 3170 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 840 3120 0 0 {name=CWin C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 840 3090 0 1 {name=l279 lab=inn}
-C {lab_pin.sym} 840 3150 0 1 {name=l280 lab=vss}
-T {wire load estimate} 780 3170 0 0 0.16 0.16 {}
 T {drafted with tools/draft_sch.py, edited as a schematic since} -400 -500 0 0 0.2 0.2 {}
