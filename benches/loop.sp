@@ -1,9 +1,17 @@
-ANSCA ota loop gain in the amplify phase, differential and common mode
+ANSCA mdac core loop gain in the amplify phase of set a, differential and common mode
+.include ../spice/mdac_core.spice
+.include ../spice/subadc.spice
 
-* supplies, common mode through its bench impedance
+* supplies, references and common mode through their bench impedance
 vdd vdd 0 {vdd}
-vcm vcmsrc 0 1.5
-rcm vcmsrc vcm 10
+vrefp refp_s 0 2.03
+rrefp refp_s refp 10
+crefp refp 0 100p
+vrefn refn_s 0 0.97
+rrefn refn_s refn 10
+crefn refn 0 100p
+vcm vcm_s 0 1.5
+rcm vcm_s vcm 10
 ccm vcm 0 100p
 
 * amplify phase of set a: ck1 high, cmfb bank a joined, bank b refreshed
@@ -15,31 +23,39 @@ rck2b high ck2b 50
 rrst rst 0 50
 rrstb high rstb 50
 
-* ota and bias
+* core and bias. The core's output ports are cut from the rest of the loop
+* at the probes below, so op and on are the ota side.
 xbias ibias vdd 0 bias
-xota inp inn op on vcm ck1 ck1b ck2 ck2b rst rstb ibias vdd 0 ota
+xcore sump sumn op on
++ a_topp a_topn a_csp a_csn a_cfp a_cfn b_topp b_topn b_csp b_csn b_cfp b_cfn
++ vcm ck1 ck1b ck2 ck2b rst rstb ibias vdd 0 mdac_core
 
-* loop probes at the ota outputs (voltage in series, current into the ota side)
+* loop probes at the core outputs (voltage in series, current into the ota side)
 vtp op outp dc 0 ac 0
 vtn on outn dc 0 ac 0
 itp 0 op dc 0 ac 0
 itn 0 on dc 0 ac 0
 
-* flip-around set with cs on its dac level, next set and comparator inputs as load
-xset inp inn vcm vcm outp outn 0 capset
-xnext vcm vcm outp outn outp outn 0 capset
-xcompp outp 0 cparasitic c=30f
-xcompn outn 0 cparasitic c=30f
+* set a amplifies: top plates on the summing nodes, cf on the outputs, cs on vcm (code 0)
+xsw_a a_topp a_topn a_csp a_csn a_cfp a_cfn sump sumn outp outn vcm refp refn
++ 0 high high 0 high 0 0 high 0 high 0 high high 0 0 high vdd 0 setsw
+
+* set b samples the output: top plates on vcm, cs and cf on the outputs
+xsw_b b_topp b_topn b_csp b_csn b_cfp b_cfn sump sumn outp outn vcm refp refn
++ high 0 0 high high 0 high 0 0 high 0 high 0 high 0 high vdd 0 setsw
+
+* comparators through their multiplexer, reading the outputs, strobe low
+xsub outp outn vcm vcm refp refn 0 high 0 gth ltl vdd 0 subadc
 
 * dc paths for the floating nodes, open in ac. The summing nodes follow the outputs
 * through 1 Gohm. The cmfb node keeps the switched-capacitor balance (output
 * common mode minus cmfb node equals vcm minus the reference), through 1 Gohm.
-rdcp outp inp 1e9
-rdcn outn inn 1e9
-ebalance cmsense xota.ctl vcm ibias 1
+rdcp outp sump 1e9
+rdcn outn sumn 1e9
+ebalance cmsense xcore.xota.ctl vcm ibias 1
 rsensep outp cmsense 1e9
 rsensen outn cmsense 1e9
-ictl 0 xota.ctl dc 0 ac 0
+ictl 0 xcore.xota.ctl dc 0 ac 0
 
 .control
 set num_threads=1
@@ -69,7 +85,7 @@ meas ac dm_phase find loop_phase when loop_db=0 fall=1
 let pm_deg = 180 + dm_phase
 print pm_deg
 
-* common-mode loop: the cmfb node sits inside the cell, so the loop is not cut.
+* common-mode loop: the cmfb node sits inside the ota, so the loop is not cut.
 * Current injected into the outputs and into the cmfb node gives the two-node
 * admittance matrix; its non-reciprocal part is the sinks' transconductance, and
 * the return ratio of that transconductance is the common-mode loop gain.
@@ -78,13 +94,13 @@ alter @itp[acmag]=0.5
 alter @itn[acmag]=0.5
 ac dec 40 1k 10g
 let z11 = (v(op) + v(on))/2
-let z21 = v(xota.ctl)
+let z21 = v(xcore.xota.ctl)
 alter @itp[acmag]=0
 alter @itn[acmag]=0
 alter @ictl[acmag]=1
 ac dec 40 1k 10g
 let z12 = (v(op) + v(on))/2
-let z22 = v(xota.ctl)
+let z22 = v(xcore.xota.ctl)
 let det = ac3.z11*z22 - z12*ac3.z21
 let y11 = z22/det
 let y12 = -z12/det

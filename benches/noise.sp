@@ -1,7 +1,14 @@
 ANSCA input-referred noise, estimated from .noise
+.include ../spice/subadc.spice
 
-* supplies, common mode through its bench impedance
+* supplies, references and common mode through their bench impedance
 vdd vdd 0 {vdd}
+vrefp refp_s 0 2.03
+rrefp refp_s refp 10
+crefp refp 0 100p
+vrefn refn_s 0 0.97
+rrefn refn_s refn 10
+crefn refn 0 100p
 vcm vcmsrc 0 dc 1.5 ac 1
 rcm vcmsrc vcm 10
 ccm vcm 0 100p
@@ -15,13 +22,30 @@ rck2b high ck2b 50
 rrst rst 0 50
 rrstb high rstb 50
 
-* ota, bias, flip-around set, next set and comparator inputs
+* ota and both sets as schematics, not the drawn core: this row is judged on the schematic
 xbias ibias vdd 0 bias
 xota inp inn outp outn vcm ck1 ck1b ck2 ck2b rst rstb ibias vdd 0 ota
-xset inp inn vcm vcm outp outn 0 capset
-xnext vcm vcm outp outn outp outn 0 capset
-xcompp outp 0 cparasitic c=30f
-xcompn outn 0 cparasitic c=30f
+xcap_a a_topp a_topn a_csp a_csn a_cfp a_cfn 0 capset
+xcap_b b_topp b_topn b_csp b_csn b_cfp b_cfn 0 capset
+
+* estimated wire loads of the core
+xw1 inp 0 cparasitic c=20f
+xw2 inn 0 cparasitic c=20f
+xw3 outp 0 cparasitic c=30f
+xw4 outn 0 cparasitic c=30f
+xw5 a_topp 0 cparasitic c=25f
+xw6 a_topn 0 cparasitic c=25f
+xw7 b_topp 0 cparasitic c=25f
+xw8 b_topn 0 cparasitic c=25f
+
+* set a amplifies with code 0 and set b samples, through their switches
+xsw_a a_topp a_topn a_csp a_csn a_cfp a_cfn inp inn outp outn vcm refp refn
++ 0 high high 0 high 0 0 high 0 high 0 high high 0 0 high vdd 0 setsw
+xsw_b b_topp b_topn b_csp b_csn b_cfp b_cfn inp inn outp outn vcm refp refn
++ high 0 0 high high 0 high 0 0 high 0 high 0 high 0 high vdd 0 setsw
+
+* comparators through their multiplexer, strobe low
+xsub outp outn vcm vcm refp refn 0 high 0 gth ltl vdd 0 subadc
 
 * dc paths for the floating nodes as in the loop bench, made noiseless so that
 * they add nothing to the integral
