@@ -78,18 +78,18 @@ C {lab_pin.sym} 1240 260 0 0 {name=l38 lab=ibias}
 C {lab_pin.sym} 1280 290 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1280 260 0 1 {name=l40 lab=vss}
 T {tail 160 uA, 8x reference} 1200 310 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 260 0 0 {name=M1 w=128u l=0.5u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 260 0 0 {name=M1 w=128u l=1u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1700 230 0 1 {name=l41 lab=fp}
 C {lab_pin.sym} 1660 260 0 0 {name=l42 lab=inp}
 C {lab_pin.sym} 1700 290 0 1 {name=l43 lab=tail}
 C {lab_pin.sym} 1700 260 0 1 {name=l44 lab=vss}
-T {64 um2 for 3.7 mv offset at 3 sigma} 1620 310 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 260 0 0 {name=M2 w=128u l=0.5u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
+T {l of 1 um: short-l roll-off tripled the offset} 1620 310 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 260 0 0 {name=M2 w=128u l=1u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 2120 230 0 1 {name=l45 lab=fn}
 C {lab_pin.sym} 2080 260 0 0 {name=l46 lab=inn}
 C {lab_pin.sym} 2120 290 0 1 {name=l47 lab=tail}
 C {lab_pin.sym} 2120 260 0 1 {name=l48 lab=vss}
-T {64 um2 for 3.7 mv offset at 3 sigma} 2040 310 0 0 0.16 0.16 {}
+T {l of 1 um: short-l roll-off tripled the offset} 2040 310 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=M5 w=180u l=2u ng=10 model=sg13_hv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 20 550 0 1 {name=l49 lab=fp}
 C {lab_pin.sym} -20 520 0 0 {name=l50 lab=vbp}
