@@ -4,432 +4,410 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 -300 0 0 {name=p1 lab=inp}
-C {iopin.sym} -200 -340 0 0 {name=p2 lab=inn}
-C {iopin.sym} -200 -380 0 0 {name=p3 lab=outp}
-C {iopin.sym} -200 -420 0 0 {name=p4 lab=outn}
-C {iopin.sym} -200 -460 0 0 {name=p5 lab=vcm}
-C {ipin.sym} -400 -500 0 0 {name=p6 lab=ck1}
-C {ipin.sym} -400 -540 0 0 {name=p7 lab=ck1b}
-C {ipin.sym} -400 -580 0 0 {name=p8 lab=ck2}
-C {ipin.sym} -400 -620 0 0 {name=p9 lab=ck2b}
-C {ipin.sym} -400 -660 0 0 {name=p10 lab=rst}
-C {ipin.sym} -400 -700 0 0 {name=p11 lab=rstb}
-C {iopin.sym} -200 -740 0 0 {name=p12 lab=ibias}
-C {iopin.sym} -200 -780 0 0 {name=p13 lab=vdd}
-C {iopin.sym} -200 -820 0 0 {name=p14 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB1 w=12u l=2u ng=2 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {reference diode, 20 uA in} -60 50 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MB2 w=6u l=2u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 440 -30 0 1 {name=l5 lab=vbp}
-C {lab_pin.sym} 400 0 0 0 {name=l6 lab=ibias}
-C {lab_pin.sym} 440 30 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 440 0 0 1 {name=l8 lab=vss}
-T {10 uA for the pmos diode} 360 50 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=MB3 w=9u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 860 30 0 1 {name=l9 lab=vbp}
-C {lab_pin.sym} 820 0 0 0 {name=l10 lab=vbp}
-C {lab_pin.sym} 860 -30 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 860 0 0 1 {name=l12 lab=vdd}
-T {1/20 of a folding source} 780 50 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 0 0 0 {name=MB4 w=9u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 1280 30 0 1 {name=l13 lab=vbnc}
-C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=vbp}
-C {lab_pin.sym} 1280 -30 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=vdd}
-T {10 uA for the nmos cascode bias} 1200 50 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 0 0 0 {name=MB5 w=8.4u l=2u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 1700 -30 0 1 {name=l17 lab=vbnc}
-C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=vbnc}
-C {lab_pin.sym} 1700 30 0 1 {name=l19 lab=rn}
-C {lab_pin.sym} 1700 0 0 1 {name=l20 lab=vss}
-T {cascode replica, same density} 1620 50 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MB8 w=1u l=2u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 2120 -30 0 1 {name=l21 lab=rn}
-C {lab_pin.sym} 2080 0 0 0 {name=l22 lab=vbnc}
-C {lab_pin.sym} 2120 30 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 2120 0 0 1 {name=l24 lab=vss}
-T {triode, sets sink vds near 0.4 v} 2040 50 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MB6 w=6u l=2u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 20 230 0 1 {name=l25 lab=vbpc}
-C {lab_pin.sym} -20 260 0 0 {name=l26 lab=ibias}
-C {lab_pin.sym} 20 290 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 20 260 0 1 {name=l28 lab=vss}
-T {10 uA for the pmos cascode bias} -60 310 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 260 0 0 {name=MB7 w=5.3u l=1u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 440 290 0 1 {name=l29 lab=vbpc}
-C {lab_pin.sym} 400 260 0 0 {name=l30 lab=vbpc}
-C {lab_pin.sym} 440 230 0 1 {name=l31 lab=rp}
-C {lab_pin.sym} 440 260 0 1 {name=l32 lab=vdd}
-T {cascode replica, same density} 360 310 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 260 0 0 {name=MB9 w=2u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 860 290 0 1 {name=l33 lab=rp}
-C {lab_pin.sym} 820 260 0 0 {name=l34 lab=vbpc}
-C {lab_pin.sym} 860 230 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 860 260 0 1 {name=l36 lab=vdd}
-T {triode, sets source vds near 0.4 v} 780 310 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 260 0 0 {name=M0 w=96u l=2u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 1280 230 0 1 {name=l37 lab=tail}
-C {lab_pin.sym} 1240 260 0 0 {name=l38 lab=ibias}
-C {lab_pin.sym} 1280 290 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 1280 260 0 1 {name=l40 lab=vss}
-T {tail 160 uA, 8x reference} 1200 310 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 260 0 0 {name=M1 w=128u l=1u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 1700 230 0 1 {name=l41 lab=fp}
-C {lab_pin.sym} 1660 260 0 0 {name=l42 lab=inp}
-C {lab_pin.sym} 1700 290 0 1 {name=l43 lab=tail}
-C {lab_pin.sym} 1700 260 0 1 {name=l44 lab=vss}
-T {l of 1 um: short-l roll-off tripled the offset} 1620 310 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 260 0 0 {name=M2 w=128u l=1u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 2120 230 0 1 {name=l45 lab=fn}
-C {lab_pin.sym} 2080 260 0 0 {name=l46 lab=inn}
-C {lab_pin.sym} 2120 290 0 1 {name=l47 lab=tail}
-C {lab_pin.sym} 2120 260 0 1 {name=l48 lab=vss}
-T {l of 1 um: short-l roll-off tripled the offset} 2040 310 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=M5 w=180u l=2u ng=10 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 20 550 0 1 {name=l49 lab=fp}
-C {lab_pin.sym} -20 520 0 0 {name=l50 lab=vbp}
-C {lab_pin.sym} 20 490 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 20 520 0 1 {name=l52 lab=vdd}
-T {folding source 200 uA, 1.25x tail} -60 570 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 520 0 0 {name=M6 w=180u l=2u ng=10 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 440 550 0 1 {name=l53 lab=fn}
-C {lab_pin.sym} 400 520 0 0 {name=l54 lab=vbp}
-C {lab_pin.sym} 440 490 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 440 520 0 1 {name=l56 lab=vdd}
-T {folding source 200 uA, 1.25x tail} 360 570 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 520 0 0 {name=M3 w=64u l=1u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 860 550 0 1 {name=l57 lab=outp}
-C {lab_pin.sym} 820 520 0 0 {name=l58 lab=vbpc}
-C {lab_pin.sym} 860 490 0 1 {name=l59 lab=fp}
-C {lab_pin.sym} 860 520 0 1 {name=l60 lab=vdd}
-T {pmos cascode 120 uA} 780 570 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 520 0 0 {name=M4 w=64u l=1u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 1280 550 0 1 {name=l61 lab=outn}
-C {lab_pin.sym} 1240 520 0 0 {name=l62 lab=vbpc}
-C {lab_pin.sym} 1280 490 0 1 {name=l63 lab=fn}
-C {lab_pin.sym} 1280 520 0 1 {name=l64 lab=vdd}
-T {pmos cascode 120 uA} 1200 570 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 520 0 0 {name=M7 w=100u l=2u ng=4 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 1700 490 0 1 {name=l65 lab=outp}
-C {lab_pin.sym} 1660 520 0 0 {name=l66 lab=vbnc}
-C {lab_pin.sym} 1700 550 0 1 {name=l67 lab=sp}
-C {lab_pin.sym} 1700 520 0 1 {name=l68 lab=vss}
-T {nmos cascode 120 uA} 1620 570 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 520 0 0 {name=M8 w=100u l=2u ng=4 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 2120 490 0 1 {name=l69 lab=outn}
-C {lab_pin.sym} 2080 520 0 0 {name=l70 lab=vbnc}
-C {lab_pin.sym} 2120 550 0 1 {name=l71 lab=sn}
-C {lab_pin.sym} 2120 520 0 1 {name=l72 lab=vss}
-T {nmos cascode 120 uA} 2040 570 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 780 0 0 {name=M9 w=78u l=2u ng=6 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 20 750 0 1 {name=l73 lab=sp}
-C {lab_pin.sym} -20 780 0 0 {name=l74 lab=ctl}
-C {lab_pin.sym} 20 810 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 20 780 0 1 {name=l76 lab=vss}
-T {sink 120 uA, cmfb gate, sized to need ctl near the reference} -60 830 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 780 0 0 {name=M10 w=78u l=2u ng=6 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 440 750 0 1 {name=l77 lab=sn}
-C {lab_pin.sym} 400 780 0 0 {name=l78 lab=ctl}
-C {lab_pin.sym} 440 810 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 440 780 0 1 {name=l80 lab=vss}
-T {sink 120 uA, cmfb gate, sized to need ctl near the reference} 360 830 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 840 780 0 0 {name=CCp w=6.2u l=6.2u model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 840 750 0 1 {name=l81 lab=outp}
-C {lab_pin.sym} 840 810 0 1 {name=l82 lab=ctl}
-T {59 fF} 780 830 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 780 0 0 {name=CCn w=6.2u l=6.2u model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1260 750 0 1 {name=l83 lab=outn}
-C {lab_pin.sym} 1260 810 0 1 {name=l84 lab=ctl}
-T {59 fF} 1200 830 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 780 0 0 {name=CAp w=5u l=5u model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1680 750 0 1 {name=l85 lab=aop}
-C {lab_pin.sym} 1680 810 0 1 {name=l86 lab=acp}
-T {39 fF} 1620 830 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 780 0 0 {name=CAn w=5u l=5u model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 2100 750 0 1 {name=l87 lab=aon}
-C {lab_pin.sym} 2100 810 0 1 {name=l88 lab=acn}
-T {39 fF} 2040 830 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=MAp1 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 20 1010 0 1 {name=l89 lab=aop}
-C {lab_pin.sym} -20 1040 0 0 {name=l90 lab=ck1}
-C {lab_pin.sym} 20 1070 0 1 {name=l91 lab=outp}
-C {lab_pin.sym} 20 1040 0 1 {name=l92 lab=vss}
-T {join} -60 1090 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1040 0 0 {name=MAp2 w=1.2u l=0.45u model=sg13_hv_pmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 440 1070 0 1 {name=l93 lab=aop}
-C {lab_pin.sym} 400 1040 0 0 {name=l94 lab=ck1b}
-C {lab_pin.sym} 440 1010 0 1 {name=l95 lab=outp}
-C {lab_pin.sym} 440 1040 0 1 {name=l96 lab=vdd}
-T {join} 360 1090 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1040 0 0 {name=MAp3 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 860 1010 0 1 {name=l97 lab=acp}
-C {lab_pin.sym} 820 1040 0 0 {name=l98 lab=ck1}
-C {lab_pin.sym} 860 1070 0 1 {name=l99 lab=ctl}
-C {lab_pin.sym} 860 1040 0 1 {name=l100 lab=vss}
-T {join} 780 1090 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1040 0 0 {name=MAp4 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 1280 1010 0 1 {name=l101 lab=aop}
-C {lab_pin.sym} 1240 1040 0 0 {name=l102 lab=ck2}
-C {lab_pin.sym} 1280 1070 0 1 {name=l103 lab=vcm}
-C {lab_pin.sym} 1280 1040 0 1 {name=l104 lab=vss}
-T {refresh} 1200 1090 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1040 0 0 {name=MAp5 w=1.2u l=0.45u model=sg13_hv_pmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 1700 1070 0 1 {name=l105 lab=aop}
-C {lab_pin.sym} 1660 1040 0 0 {name=l106 lab=ck2b}
-C {lab_pin.sym} 1700 1010 0 1 {name=l107 lab=vcm}
-C {lab_pin.sym} 1700 1040 0 1 {name=l108 lab=vdd}
-T {refresh} 1620 1090 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1040 0 0 {name=MAp6 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 2120 1010 0 1 {name=l109 lab=acp}
-C {lab_pin.sym} 2080 1040 0 0 {name=l110 lab=ck2}
-C {lab_pin.sym} 2120 1070 0 1 {name=l111 lab=ibias}
-C {lab_pin.sym} 2120 1040 0 1 {name=l112 lab=vss}
-T {refresh} 2040 1090 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=MAp7 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 20 1270 0 1 {name=l113 lab=aop}
-C {lab_pin.sym} -20 1300 0 0 {name=l114 lab=rst}
-C {lab_pin.sym} 20 1330 0 1 {name=l115 lab=vcm}
-C {lab_pin.sym} 20 1300 0 1 {name=l116 lab=vss}
-T {refresh in reset} -60 1350 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1300 0 0 {name=MAp8 w=1.2u l=0.45u model=sg13_hv_pmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 440 1330 0 1 {name=l117 lab=aop}
-C {lab_pin.sym} 400 1300 0 0 {name=l118 lab=rstb}
-C {lab_pin.sym} 440 1270 0 1 {name=l119 lab=vcm}
-C {lab_pin.sym} 440 1300 0 1 {name=l120 lab=vdd}
-T {refresh in reset} 360 1350 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1300 0 0 {name=MAp9 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 860 1270 0 1 {name=l121 lab=acp}
-C {lab_pin.sym} 820 1300 0 0 {name=l122 lab=rst}
-C {lab_pin.sym} 860 1330 0 1 {name=l123 lab=ibias}
-C {lab_pin.sym} 860 1300 0 1 {name=l124 lab=vss}
-T {refresh in reset} 780 1350 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1300 0 0 {name=MAn1 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 1280 1270 0 1 {name=l125 lab=aon}
-C {lab_pin.sym} 1240 1300 0 0 {name=l126 lab=ck1}
-C {lab_pin.sym} 1280 1330 0 1 {name=l127 lab=outn}
-C {lab_pin.sym} 1280 1300 0 1 {name=l128 lab=vss}
-T {join} 1200 1350 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1300 0 0 {name=MAn2 w=1.2u l=0.45u model=sg13_hv_pmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 1700 1330 0 1 {name=l129 lab=aon}
-C {lab_pin.sym} 1660 1300 0 0 {name=l130 lab=ck1b}
-C {lab_pin.sym} 1700 1270 0 1 {name=l131 lab=outn}
-C {lab_pin.sym} 1700 1300 0 1 {name=l132 lab=vdd}
-T {join} 1620 1350 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1300 0 0 {name=MAn3 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 2120 1270 0 1 {name=l133 lab=acn}
-C {lab_pin.sym} 2080 1300 0 0 {name=l134 lab=ck1}
-C {lab_pin.sym} 2120 1330 0 1 {name=l135 lab=ctl}
-C {lab_pin.sym} 2120 1300 0 1 {name=l136 lab=vss}
-T {join} 2040 1350 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=MAn4 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 20 1530 0 1 {name=l137 lab=aon}
-C {lab_pin.sym} -20 1560 0 0 {name=l138 lab=ck2}
-C {lab_pin.sym} 20 1590 0 1 {name=l139 lab=vcm}
-C {lab_pin.sym} 20 1560 0 1 {name=l140 lab=vss}
-T {refresh} -60 1610 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1560 0 0 {name=MAn5 w=1.2u l=0.45u model=sg13_hv_pmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 440 1590 0 1 {name=l141 lab=aon}
-C {lab_pin.sym} 400 1560 0 0 {name=l142 lab=ck2b}
-C {lab_pin.sym} 440 1530 0 1 {name=l143 lab=vcm}
-C {lab_pin.sym} 440 1560 0 1 {name=l144 lab=vdd}
-T {refresh} 360 1610 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1560 0 0 {name=MAn6 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 860 1530 0 1 {name=l145 lab=acn}
-C {lab_pin.sym} 820 1560 0 0 {name=l146 lab=ck2}
-C {lab_pin.sym} 860 1590 0 1 {name=l147 lab=ibias}
-C {lab_pin.sym} 860 1560 0 1 {name=l148 lab=vss}
-T {refresh} 780 1610 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1560 0 0 {name=MAn7 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 1280 1530 0 1 {name=l149 lab=aon}
-C {lab_pin.sym} 1240 1560 0 0 {name=l150 lab=rst}
-C {lab_pin.sym} 1280 1590 0 1 {name=l151 lab=vcm}
-C {lab_pin.sym} 1280 1560 0 1 {name=l152 lab=vss}
-T {refresh in reset} 1200 1610 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1560 0 0 {name=MAn8 w=1.2u l=0.45u model=sg13_hv_pmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 1700 1590 0 1 {name=l153 lab=aon}
-C {lab_pin.sym} 1660 1560 0 0 {name=l154 lab=rstb}
-C {lab_pin.sym} 1700 1530 0 1 {name=l155 lab=vcm}
-C {lab_pin.sym} 1700 1560 0 1 {name=l156 lab=vdd}
-T {refresh in reset} 1620 1610 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1560 0 0 {name=MAn9 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 2120 1530 0 1 {name=l157 lab=acn}
-C {lab_pin.sym} 2080 1560 0 0 {name=l158 lab=rst}
-C {lab_pin.sym} 2120 1590 0 1 {name=l159 lab=ibias}
-C {lab_pin.sym} 2120 1560 0 1 {name=l160 lab=vss}
-T {refresh in reset} 2040 1610 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1820 0 0 {name=CBp w=5u l=5u model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 0 1790 0 1 {name=l161 lab=bop}
-C {lab_pin.sym} 0 1850 0 1 {name=l162 lab=bcp}
-T {39 fF} -60 1870 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1820 0 0 {name=CBn w=5u l=5u model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 420 1790 0 1 {name=l163 lab=bon}
-C {lab_pin.sym} 420 1850 0 1 {name=l164 lab=bcn}
-T {39 fF} 360 1870 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1820 0 0 {name=MBp1 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 860 1790 0 1 {name=l165 lab=bop}
-C {lab_pin.sym} 820 1820 0 0 {name=l166 lab=ck2}
-C {lab_pin.sym} 860 1850 0 1 {name=l167 lab=outp}
-C {lab_pin.sym} 860 1820 0 1 {name=l168 lab=vss}
-T {join} 780 1870 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1820 0 0 {name=MBp2 w=1.2u l=0.45u model=sg13_hv_pmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 1280 1850 0 1 {name=l169 lab=bop}
-C {lab_pin.sym} 1240 1820 0 0 {name=l170 lab=ck2b}
-C {lab_pin.sym} 1280 1790 0 1 {name=l171 lab=outp}
-C {lab_pin.sym} 1280 1820 0 1 {name=l172 lab=vdd}
-T {join} 1200 1870 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1820 0 0 {name=MBp3 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 1700 1790 0 1 {name=l173 lab=bcp}
-C {lab_pin.sym} 1660 1820 0 0 {name=l174 lab=ck2}
-C {lab_pin.sym} 1700 1850 0 1 {name=l175 lab=ctl}
-C {lab_pin.sym} 1700 1820 0 1 {name=l176 lab=vss}
-T {join} 1620 1870 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1820 0 0 {name=MBp4 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 2120 1790 0 1 {name=l177 lab=bop}
-C {lab_pin.sym} 2080 1820 0 0 {name=l178 lab=ck1}
-C {lab_pin.sym} 2120 1850 0 1 {name=l179 lab=vcm}
-C {lab_pin.sym} 2120 1820 0 1 {name=l180 lab=vss}
-T {refresh} 2040 1870 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2080 0 0 {name=MBp5 w=1.2u l=0.45u model=sg13_hv_pmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 20 2110 0 1 {name=l181 lab=bop}
-C {lab_pin.sym} -20 2080 0 0 {name=l182 lab=ck1b}
-C {lab_pin.sym} 20 2050 0 1 {name=l183 lab=vcm}
-C {lab_pin.sym} 20 2080 0 1 {name=l184 lab=vdd}
-T {refresh} -60 2130 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 2080 0 0 {name=MBp6 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 440 2050 0 1 {name=l185 lab=bcp}
-C {lab_pin.sym} 400 2080 0 0 {name=l186 lab=ck1}
-C {lab_pin.sym} 440 2110 0 1 {name=l187 lab=ibias}
-C {lab_pin.sym} 440 2080 0 1 {name=l188 lab=vss}
-T {refresh} 360 2130 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2080 0 0 {name=MBp7 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 860 2050 0 1 {name=l189 lab=bop}
-C {lab_pin.sym} 820 2080 0 0 {name=l190 lab=rst}
-C {lab_pin.sym} 860 2110 0 1 {name=l191 lab=vcm}
-C {lab_pin.sym} 860 2080 0 1 {name=l192 lab=vss}
-T {refresh in reset} 780 2130 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2080 0 0 {name=MBp8 w=1.2u l=0.45u model=sg13_hv_pmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 1280 2110 0 1 {name=l193 lab=bop}
-C {lab_pin.sym} 1240 2080 0 0 {name=l194 lab=rstb}
-C {lab_pin.sym} 1280 2050 0 1 {name=l195 lab=vcm}
-C {lab_pin.sym} 1280 2080 0 1 {name=l196 lab=vdd}
-T {refresh in reset} 1200 2130 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2080 0 0 {name=MBp9 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 1700 2050 0 1 {name=l197 lab=bcp}
-C {lab_pin.sym} 1660 2080 0 0 {name=l198 lab=rst}
-C {lab_pin.sym} 1700 2110 0 1 {name=l199 lab=ibias}
-C {lab_pin.sym} 1700 2080 0 1 {name=l200 lab=vss}
-T {refresh in reset} 1620 2130 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2080 0 0 {name=MBn1 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 2120 2050 0 1 {name=l201 lab=bon}
-C {lab_pin.sym} 2080 2080 0 0 {name=l202 lab=ck2}
-C {lab_pin.sym} 2120 2110 0 1 {name=l203 lab=outn}
-C {lab_pin.sym} 2120 2080 0 1 {name=l204 lab=vss}
-T {join} 2040 2130 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2340 0 0 {name=MBn2 w=1.2u l=0.45u model=sg13_hv_pmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 20 2370 0 1 {name=l205 lab=bon}
-C {lab_pin.sym} -20 2340 0 0 {name=l206 lab=ck2b}
-C {lab_pin.sym} 20 2310 0 1 {name=l207 lab=outn}
-C {lab_pin.sym} 20 2340 0 1 {name=l208 lab=vdd}
-T {join} -60 2390 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 2340 0 0 {name=MBn3 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 440 2310 0 1 {name=l209 lab=bcn}
-C {lab_pin.sym} 400 2340 0 0 {name=l210 lab=ck2}
-C {lab_pin.sym} 440 2370 0 1 {name=l211 lab=ctl}
-C {lab_pin.sym} 440 2340 0 1 {name=l212 lab=vss}
-T {join} 360 2390 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2340 0 0 {name=MBn4 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 860 2310 0 1 {name=l213 lab=bon}
-C {lab_pin.sym} 820 2340 0 0 {name=l214 lab=ck1}
-C {lab_pin.sym} 860 2370 0 1 {name=l215 lab=vcm}
-C {lab_pin.sym} 860 2340 0 1 {name=l216 lab=vss}
-T {refresh} 780 2390 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2340 0 0 {name=MBn5 w=1.2u l=0.45u model=sg13_hv_pmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 1280 2370 0 1 {name=l217 lab=bon}
-C {lab_pin.sym} 1240 2340 0 0 {name=l218 lab=ck1b}
-C {lab_pin.sym} 1280 2310 0 1 {name=l219 lab=vcm}
-C {lab_pin.sym} 1280 2340 0 1 {name=l220 lab=vdd}
-T {refresh} 1200 2390 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2340 0 0 {name=MBn6 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 1700 2310 0 1 {name=l221 lab=bcn}
-C {lab_pin.sym} 1660 2340 0 0 {name=l222 lab=ck1}
-C {lab_pin.sym} 1700 2370 0 1 {name=l223 lab=ibias}
-C {lab_pin.sym} 1700 2340 0 1 {name=l224 lab=vss}
-T {refresh} 1620 2390 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2340 0 0 {name=MBn7 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 2120 2310 0 1 {name=l225 lab=bon}
-C {lab_pin.sym} 2080 2340 0 0 {name=l226 lab=rst}
-C {lab_pin.sym} 2120 2370 0 1 {name=l227 lab=vcm}
-C {lab_pin.sym} 2120 2340 0 1 {name=l228 lab=vss}
-T {refresh in reset} 2040 2390 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2600 0 0 {name=MBn8 w=1.2u l=0.45u model=sg13_hv_pmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 20 2630 0 1 {name=l229 lab=bon}
-C {lab_pin.sym} -20 2600 0 0 {name=l230 lab=rstb}
-C {lab_pin.sym} 20 2570 0 1 {name=l231 lab=vcm}
-C {lab_pin.sym} 20 2600 0 1 {name=l232 lab=vdd}
-T {refresh in reset} -60 2650 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 2600 0 0 {name=MBn9 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 440 2570 0 1 {name=l233 lab=bcn}
-C {lab_pin.sym} 400 2600 0 0 {name=l234 lab=rst}
-C {lab_pin.sym} 440 2630 0 1 {name=l235 lab=ibias}
-C {lab_pin.sym} 440 2600 0 1 {name=l236 lab=vss}
-T {refresh in reset} 360 2650 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2600 0 0 {name=MR1 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 860 2570 0 1 {name=l237 lab=inp}
-C {lab_pin.sym} 820 2600 0 0 {name=l238 lab=rst}
-C {lab_pin.sym} 860 2630 0 1 {name=l239 lab=outp}
-C {lab_pin.sym} 860 2600 0 1 {name=l240 lab=vss}
-T {small, on the summing node} 780 2650 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2600 0 0 {name=MR2 w=1.2u l=0.45u model=sg13_hv_pmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 1280 2630 0 1 {name=l241 lab=inp}
-C {lab_pin.sym} 1240 2600 0 0 {name=l242 lab=rstb}
-C {lab_pin.sym} 1280 2570 0 1 {name=l243 lab=outp}
-C {lab_pin.sym} 1280 2600 0 1 {name=l244 lab=vdd}
-T {small, on the summing node} 1200 2650 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2600 0 0 {name=MR3 w=0.6u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 1700 2570 0 1 {name=l245 lab=inn}
-C {lab_pin.sym} 1660 2600 0 0 {name=l246 lab=rst}
-C {lab_pin.sym} 1700 2630 0 1 {name=l247 lab=outn}
-C {lab_pin.sym} 1700 2600 0 1 {name=l248 lab=vss}
-T {small, on the summing node} 1620 2650 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2600 0 0 {name=MR4 w=1.2u l=0.45u model=sg13_hv_pmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 2120 2630 0 1 {name=l249 lab=inn}
-C {lab_pin.sym} 2080 2600 0 0 {name=l250 lab=rstb}
-C {lab_pin.sym} 2120 2570 0 1 {name=l251 lab=outn}
-C {lab_pin.sym} 2120 2600 0 1 {name=l252 lab=vdd}
-T {small, on the summing node} 2040 2650 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2860 0 0 {name=MR5 w=2u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 20 2830 0 1 {name=l253 lab=outp}
-C {lab_pin.sym} -20 2860 0 0 {name=l254 lab=rst}
-C {lab_pin.sym} 20 2890 0 1 {name=l255 lab=vcm}
-C {lab_pin.sym} 20 2860 0 1 {name=l256 lab=vss}
-T {near 1 kohm} -60 2910 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 2860 0 0 {name=MR6 w=4u l=0.45u model=sg13_hv_pmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 440 2890 0 1 {name=l257 lab=outp}
-C {lab_pin.sym} 400 2860 0 0 {name=l258 lab=rstb}
-C {lab_pin.sym} 440 2830 0 1 {name=l259 lab=vcm}
-C {lab_pin.sym} 440 2860 0 1 {name=l260 lab=vdd}
-T {near 1 kohm} 360 2910 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 2860 0 0 {name=MR7 w=2u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 860 2830 0 1 {name=l261 lab=outn}
-C {lab_pin.sym} 820 2860 0 0 {name=l262 lab=rst}
-C {lab_pin.sym} 860 2890 0 1 {name=l263 lab=vcm}
-C {lab_pin.sym} 860 2860 0 1 {name=l264 lab=vss}
-T {near 1 kohm} 780 2910 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2860 0 0 {name=MR8 w=4u l=0.45u model=sg13_hv_pmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 1280 2890 0 1 {name=l265 lab=outn}
-C {lab_pin.sym} 1240 2860 0 0 {name=l266 lab=rstb}
-C {lab_pin.sym} 1280 2830 0 1 {name=l267 lab=vcm}
-C {lab_pin.sym} 1280 2860 0 1 {name=l268 lab=vdd}
-T {near 1 kohm} 1200 2910 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2860 0 0 {name=MR9 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
-C {lab_pin.sym} 1700 2830 0 1 {name=l269 lab=ctl}
-C {lab_pin.sym} 1660 2860 0 0 {name=l270 lab=rst}
-C {lab_pin.sym} 1700 2890 0 1 {name=l271 lab=ibias}
-C {lab_pin.sym} 1700 2860 0 1 {name=l272 lab=vss}
-T {cmfb node to its reference} 1620 2910 0 0 0.16 0.16 {}
-T {drafted with tools/draft_sch.py, edited as a schematic since} -400 -500 0 0 0.2 0.2 {}
+C {iopin.sym} -400 80 2 0 {name=p1 lab=inp}
+C {iopin.sym} 400 80 0 0 {name=p2 lab=inn}
+C {iopin.sym} -400 -220 2 0 {name=p3 lab=outp}
+C {iopin.sym} 400 -220 0 0 {name=p4 lab=outn}
+C {iopin.sym} -1300 -100 2 0 {name=p5 lab=vcm}
+C {ipin.sym} -1300 300 0 0 {name=p6 lab=ck1}
+C {ipin.sym} -1300 330 0 0 {name=p7 lab=ck1b}
+C {ipin.sym} -1300 360 0 0 {name=p8 lab=ck2}
+C {ipin.sym} -1300 390 0 0 {name=p9 lab=ck2b}
+C {ipin.sym} -1300 240 0 0 {name=p10 lab=rst}
+C {ipin.sym} -1300 270 0 0 {name=p11 lab=rstb}
+C {iopin.sym} -1300 100 2 0 {name=p12 lab=ibias}
+C {iopin.sym} -1300 -500 2 0 {name=p13 lab=vdd}
+C {iopin.sym} -1300 440 2 0 {name=p14 lab=vss}
+N -1300 -500 2600 -500 {lab=vdd}
+N -1300 440 2600 440 {lab=vss}
+T {bias: 20 ua in, cascode biases from replicas with triode devices} -1220 -600 0 0 0.3 0.3 {}
+T {folded cascode} -200 -600 0 0 0.3 0.3 {}
+T {switched-capacitor cmfb: bank a joins the outputs in p1, bank b in p2, the other is refreshed} 660 -600 0 0 0.3 0.3 {}
+T {reset} 2340 -600 0 0 0.3 0.3 {}
+N -1300 100 -1100 100 {lab=ibias}
+N -1100 100 -1100 170 {lab=ibias}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1120 200 0 0 {name=MB1 w=12u l=2u ng=2 model=sg13_hv_nmos spiceprefix=X m=1}
+T {reference diode, 20 ua in} -1240 260 0 0 0.2 0.2 {}
+N -1140 200 -1160 200 {lab=ibias}
+N -1160 200 -1160 130 {lab=ibias}
+N -1160 130 -1100 130 {lab=ibias}
+C {lab_pin.sym} -1100 200 2 0 {name=l1 lab=vss}
+N -1100 230 -1100 440 {lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -970 -400 0 0 {name=MB3 w=9u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+T {1/20 of a folding source} -1060 -450 0 0 0.2 0.2 {}
+N -950 -500 -950 -430 {lab=vdd}
+C {lab_pin.sym} -950 -400 2 0 {name=l2 lab=vdd}
+N -950 -370 -950 170 {lab=vbp}
+N -990 -400 -1010 -400 {lab=vbp}
+N -1010 -400 -1010 -340 {lab=vbp}
+N -1010 -340 -950 -340 {lab=vbp}
+C {lab_pin.sym} -950 -200 0 0 {name=l3 lab=vbp}
+C {sg13g2_pr/sg13_hv_nmos.sym} -970 200 0 0 {name=MB2 w=6u l=2u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+T {10 ua for the pmos diode} -1000 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} -990 200 0 0 {name=l4 lab=ibias}
+C {lab_pin.sym} -950 200 2 0 {name=l5 lab=vss}
+N -950 230 -950 440 {lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -820 -400 0 0 {name=MB4 w=9u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+T {10 ua for the nmos cascode bias} -860 -450 0 0 0.2 0.2 {}
+N -800 -500 -800 -430 {lab=vdd}
+C {lab_pin.sym} -800 -400 2 0 {name=l6 lab=vdd}
+C {lab_pin.sym} -840 -400 0 0 {name=l7 lab=vbp}
+N -800 -370 -800 50 {lab=vbnc}
+C {lab_pin.sym} -800 -200 2 0 {name=l8 lab=vbnc}
+C {sg13g2_pr/sg13_hv_nmos.sym} -820 80 0 0 {name=MB5 w=8.4u l=2u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+T {cascode replica, same density} -860 20 0 0 0.2 0.2 {}
+C {lab_pin.sym} -840 80 0 0 {name=l9 lab=vbnc}
+C {lab_pin.sym} -800 80 2 0 {name=l10 lab=vss}
+N -800 110 -800 170 {lab=rn}
+C {sg13g2_pr/sg13_hv_nmos.sym} -820 200 0 0 {name=MB8 w=1u l=2u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+T {triode, sets sink vds near 0.4 v} -860 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} -840 200 0 0 {name=l11 lab=vbnc}
+C {lab_pin.sym} -800 200 2 0 {name=l12 lab=vss}
+N -800 230 -800 440 {lab=vss}
+C {lab_pin.sym} -800 140 2 0 {name=l13 lab=rn}
+C {sg13g2_pr/sg13_hv_pmos.sym} -670 -400 0 0 {name=MB9 w=2u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+T {triode} -640 -420 0 0 0.2 0.2 {}
+N -650 -500 -650 -430 {lab=vdd}
+C {lab_pin.sym} -650 -400 2 0 {name=l14 lab=vdd}
+C {lab_pin.sym} -690 -400 0 0 {name=l15 lab=vbpc}
+N -650 -370 -650 -310 {lab=rp}
+C {lab_pin.sym} -650 -340 2 0 {name=l16 lab=rp}
+C {sg13g2_pr/sg13_hv_pmos.sym} -670 -280 0 0 {name=MB7 w=5.3u l=1u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+T {cascode replica, same density} -640 -300 0 0 0.2 0.2 {}
+C {lab_pin.sym} -690 -280 0 0 {name=l17 lab=vbpc}
+C {lab_pin.sym} -650 -280 2 0 {name=l18 lab=vdd}
+N -650 -250 -650 170 {lab=vbpc}
+C {lab_pin.sym} -650 -100 2 0 {name=l19 lab=vbpc}
+C {sg13g2_pr/sg13_hv_nmos.sym} -670 200 0 0 {name=MB6 w=6u l=2u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+T {10 ua for the pmos cascode bias} -700 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} -690 200 0 0 {name=l20 lab=ibias}
+C {lab_pin.sym} -650 200 2 0 {name=l21 lab=vss}
+N -650 230 -650 440 {lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -120 -400 0 0 {name=M5 w=180u l=2u ng=10 model=sg13_hv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 -400 0 1 {name=M6 w=180u l=2u ng=10 model=sg13_hv_pmos spiceprefix=X m=1}
+T {folding sources, 200 ua: 1.25 times the tail} -60 -460 0 0 0.2 0.2 {}
+N -100 -500 -100 -430 {lab=vdd}
+N 100 -500 100 -430 {lab=vdd}
+C {lab_pin.sym} -140 -400 0 0 {name=l22 lab=vbp}
+C {lab_pin.sym} 140 -400 2 0 {name=l23 lab=vbp}
+C {lab_pin.sym} -100 -400 2 0 {name=l24 lab=vdd}
+C {lab_pin.sym} 100 -400 0 0 {name=l25 lab=vdd}
+N -100 -370 -100 -310 {lab=fp}
+N 100 -370 100 -310 {lab=fn}
+C {lab_pin.sym} -100 -360 2 0 {name=l26 lab=fp}
+C {lab_pin.sym} 100 -360 0 0 {name=l27 lab=fn}
+C {sg13g2_pr/sg13_hv_pmos.sym} -120 -280 0 0 {name=M3 w=64u l=1u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 -280 0 1 {name=M4 w=64u l=1u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
+T {pmos cascodes, 120 ua} -60 -300 0 0 0.2 0.2 {}
+C {lab_pin.sym} -140 -280 0 0 {name=l28 lab=vbpc}
+C {lab_pin.sym} 140 -280 2 0 {name=l29 lab=vbpc}
+C {lab_pin.sym} -100 -280 2 0 {name=l30 lab=vdd}
+C {lab_pin.sym} 100 -280 0 0 {name=l31 lab=vdd}
+N -100 -250 -100 -190 {lab=outp}
+N 100 -250 100 -190 {lab=outn}
+N -100 -220 -400 -220 {lab=outp}
+N 100 -220 400 -220 {lab=outn}
+C {sg13g2_pr/sg13_hv_nmos.sym} -120 -160 0 0 {name=M7 w=100u l=2u ng=4 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 -160 0 1 {name=M8 w=100u l=2u ng=4 model=sg13_hv_nmos spiceprefix=X m=1}
+T {nmos cascodes, 2 um for 78 db at tt} -60 -180 0 0 0.2 0.2 {}
+C {lab_pin.sym} -140 -160 0 0 {name=l32 lab=vbnc}
+C {lab_pin.sym} 140 -160 2 0 {name=l33 lab=vbnc}
+C {lab_pin.sym} -100 -160 2 0 {name=l34 lab=vss}
+C {lab_pin.sym} 100 -160 0 0 {name=l35 lab=vss}
+N -100 -130 -100 -70 {lab=sp}
+N 100 -130 100 -70 {lab=sn}
+C {lab_pin.sym} -100 -100 2 0 {name=l36 lab=sp}
+C {lab_pin.sym} 100 -100 0 0 {name=l37 lab=sn}
+C {sg13g2_pr/sg13_hv_nmos.sym} -120 -40 0 0 {name=M9 w=78u l=2u ng=6 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 -40 0 1 {name=M10 w=78u l=2u ng=6 model=sg13_hv_nmos spiceprefix=X m=1}
+T {sinks, set by the cmfb node ctl} -60 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} -140 -40 0 0 {name=l38 lab=ctl}
+C {lab_pin.sym} 140 -40 2 0 {name=l39 lab=ctl}
+C {lab_pin.sym} -100 -40 2 0 {name=l40 lab=vss}
+C {lab_pin.sym} 100 -40 0 0 {name=l41 lab=vss}
+N -100 -10 -100 440 {lab=vss}
+N 100 -10 100 440 {lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -220 80 0 0 {name=M1 w=128u l=1u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 80 0 1 {name=M2 w=128u l=1u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
+T {input pair, 128 um2 each, l of 1 um: short-l roll-off tripled the offset} -380 130 0 0 0.2 0.2 {}
+N -400 80 -240 80 {lab=inp}
+N 400 80 240 80 {lab=inn}
+C {lab_pin.sym} -200 80 2 0 {name=l42 lab=vss}
+C {lab_pin.sym} 200 80 0 0 {name=l43 lab=vss}
+N -200 50 -200 -340 {lab=fp}
+N -200 -340 -100 -340 {lab=fp}
+N 200 50 200 -340 {lab=fn}
+N 200 -340 100 -340 {lab=fn}
+N -200 110 -200 160 {lab=tail}
+N -200 160 200 160 {lab=tail}
+N 200 160 200 110 {lab=tail}
+N 0 160 0 190 {lab=tail}
+C {lab_pin.sym} 0 160 1 0 {name=l44 lab=tail}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 220 0 0 {name=M0 w=96u l=2u ng=8 model=sg13_hv_nmos spiceprefix=X m=1}
+T {tail 160 ua, 8 times the reference} 20 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} -40 220 0 0 {name=l45 lab=ibias}
+C {lab_pin.sym} 0 220 2 0 {name=l46 lab=vss}
+N 0 250 0 440 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -300 -120 0 0 {name=CCp model=cap_cmim w=6.2u l=6.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -120 0 0 {name=CCn model=cap_cmim w=6.2u l=6.2u m=1 spiceprefix=X}
+T {59 ff sense} -380 -60 0 0 0.2 0.2 {}
+N -300 -220 -300 -150 {lab=outp}
+N 300 -220 300 -150 {lab=outn}
+C {lab_pin.sym} -300 -90 3 0 {name=l47 lab=ctl}
+C {lab_pin.sym} 300 -90 3 0 {name=l48 lab=ctl}
+C {sg13g2_pr/cap_cmim.sym} 700 -100 0 0 {name=CAp model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+T {39 ff} 620 -110 0 0 0.2 0.2 {}
+N 700 -130 740 -130 {lab=aop}
+N 740 -400 740 -130 {lab=aop}
+N 740 -400 770 -400 {lab=aop}
+N 740 -280 770 -280 {lab=aop}
+N 740 -160 770 -160 {lab=aop}
+C {lab_pin.sym} 740 -200 0 0 {name=l49 lab=aop}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -420 1 0 {name=MAp1 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -360 3 0 {name=MAp2 w=1.2u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+N 770 -400 770 -380 {lab=aop}
+N 830 -400 830 -380 {lab=outp}
+C {lab_pin.sym} 830 -400 2 0 {name=l50 lab=outp}
+C {lab_pin.sym} 800 -440 3 0 {name=l51 lab=ck1}
+C {lab_pin.sym} 800 -340 1 0 {name=l52 lab=ck1b}
+C {lab_pin.sym} 800 -400 1 0 {name=l53 lab=vss}
+C {lab_pin.sym} 800 -380 3 0 {name=l54 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -300 1 0 {name=MAp4 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -240 3 0 {name=MAp5 w=1.2u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+N 770 -280 770 -260 {lab=aop}
+N 830 -280 830 -260 {lab=vcm}
+C {lab_pin.sym} 830 -280 2 0 {name=l55 lab=vcm}
+C {lab_pin.sym} 800 -320 3 0 {name=l56 lab=ck2}
+C {lab_pin.sym} 800 -220 1 0 {name=l57 lab=ck2b}
+C {lab_pin.sym} 800 -280 1 0 {name=l58 lab=vss}
+C {lab_pin.sym} 800 -260 3 0 {name=l59 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -180 1 0 {name=MAp7 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -120 3 0 {name=MAp8 w=1.2u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+N 770 -160 770 -140 {lab=aop}
+N 830 -160 830 -140 {lab=vcm}
+C {lab_pin.sym} 830 -160 2 0 {name=l60 lab=vcm}
+C {lab_pin.sym} 800 -200 3 0 {name=l61 lab=rst}
+C {lab_pin.sym} 800 -100 1 0 {name=l62 lab=rstb}
+C {lab_pin.sym} 800 -160 1 0 {name=l63 lab=vss}
+C {lab_pin.sym} 800 -140 3 0 {name=l64 lab=vdd}
+N 700 -70 740 -70 {lab=acp}
+N 740 -70 740 160 {lab=acp}
+N 740 -40 770 -40 {lab=acp}
+N 740 60 770 60 {lab=acp}
+N 740 160 770 160 {lab=acp}
+C {lab_pin.sym} 740 0 0 0 {name=l65 lab=acp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -60 1 0 {name=MAp3 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 830 -40 2 0 {name=l66 lab=ctl}
+C {lab_pin.sym} 800 -80 3 0 {name=l67 lab=ck1}
+C {lab_pin.sym} 800 -40 1 0 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 40 1 0 {name=MAp6 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 830 60 2 0 {name=l69 lab=ibias}
+C {lab_pin.sym} 800 20 3 0 {name=l70 lab=ck2}
+C {lab_pin.sym} 800 60 1 0 {name=l71 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 140 1 0 {name=MAp9 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 830 160 2 0 {name=l72 lab=ibias}
+C {lab_pin.sym} 800 120 3 0 {name=l73 lab=rst}
+C {lab_pin.sym} 800 160 1 0 {name=l74 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1100 -100 0 0 {name=CAn model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+N 1100 -130 1140 -130 {lab=aon}
+N 1140 -400 1140 -130 {lab=aon}
+N 1140 -400 1170 -400 {lab=aon}
+N 1140 -280 1170 -280 {lab=aon}
+N 1140 -160 1170 -160 {lab=aon}
+C {lab_pin.sym} 1140 -200 0 0 {name=l75 lab=aon}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -420 1 0 {name=MAn1 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -360 3 0 {name=MAn2 w=1.2u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+N 1170 -400 1170 -380 {lab=aon}
+N 1230 -400 1230 -380 {lab=outn}
+C {lab_pin.sym} 1230 -400 2 0 {name=l76 lab=outn}
+C {lab_pin.sym} 1200 -440 3 0 {name=l77 lab=ck1}
+C {lab_pin.sym} 1200 -340 1 0 {name=l78 lab=ck1b}
+C {lab_pin.sym} 1200 -400 1 0 {name=l79 lab=vss}
+C {lab_pin.sym} 1200 -380 3 0 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -300 1 0 {name=MAn4 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -240 3 0 {name=MAn5 w=1.2u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+N 1170 -280 1170 -260 {lab=aon}
+N 1230 -280 1230 -260 {lab=vcm}
+C {lab_pin.sym} 1230 -280 2 0 {name=l81 lab=vcm}
+C {lab_pin.sym} 1200 -320 3 0 {name=l82 lab=ck2}
+C {lab_pin.sym} 1200 -220 1 0 {name=l83 lab=ck2b}
+C {lab_pin.sym} 1200 -280 1 0 {name=l84 lab=vss}
+C {lab_pin.sym} 1200 -260 3 0 {name=l85 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -180 1 0 {name=MAn7 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -120 3 0 {name=MAn8 w=1.2u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+N 1170 -160 1170 -140 {lab=aon}
+N 1230 -160 1230 -140 {lab=vcm}
+C {lab_pin.sym} 1230 -160 2 0 {name=l86 lab=vcm}
+C {lab_pin.sym} 1200 -200 3 0 {name=l87 lab=rst}
+C {lab_pin.sym} 1200 -100 1 0 {name=l88 lab=rstb}
+C {lab_pin.sym} 1200 -160 1 0 {name=l89 lab=vss}
+C {lab_pin.sym} 1200 -140 3 0 {name=l90 lab=vdd}
+N 1100 -70 1140 -70 {lab=acn}
+N 1140 -70 1140 160 {lab=acn}
+N 1140 -40 1170 -40 {lab=acn}
+N 1140 60 1170 60 {lab=acn}
+N 1140 160 1170 160 {lab=acn}
+C {lab_pin.sym} 1140 0 0 0 {name=l91 lab=acn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -60 1 0 {name=MAn3 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1230 -40 2 0 {name=l92 lab=ctl}
+C {lab_pin.sym} 1200 -80 3 0 {name=l93 lab=ck1}
+C {lab_pin.sym} 1200 -40 1 0 {name=l94 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 40 1 0 {name=MAn6 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1230 60 2 0 {name=l95 lab=ibias}
+C {lab_pin.sym} 1200 20 3 0 {name=l96 lab=ck2}
+C {lab_pin.sym} 1200 60 1 0 {name=l97 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 140 1 0 {name=MAn9 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1230 160 2 0 {name=l98 lab=ibias}
+C {lab_pin.sym} 1200 120 3 0 {name=l99 lab=rst}
+C {lab_pin.sym} 1200 160 1 0 {name=l100 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1500 -100 0 0 {name=CBp model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+N 1500 -130 1540 -130 {lab=bop}
+N 1540 -400 1540 -130 {lab=bop}
+N 1540 -400 1570 -400 {lab=bop}
+N 1540 -280 1570 -280 {lab=bop}
+N 1540 -160 1570 -160 {lab=bop}
+C {lab_pin.sym} 1540 -200 0 0 {name=l101 lab=bop}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -420 1 0 {name=MBp1 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -360 3 0 {name=MBp2 w=1.2u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+N 1570 -400 1570 -380 {lab=bop}
+N 1630 -400 1630 -380 {lab=outp}
+C {lab_pin.sym} 1630 -400 2 0 {name=l102 lab=outp}
+C {lab_pin.sym} 1600 -440 3 0 {name=l103 lab=ck2}
+C {lab_pin.sym} 1600 -340 1 0 {name=l104 lab=ck2b}
+C {lab_pin.sym} 1600 -400 1 0 {name=l105 lab=vss}
+C {lab_pin.sym} 1600 -380 3 0 {name=l106 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -300 1 0 {name=MBp4 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -240 3 0 {name=MBp5 w=1.2u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+N 1570 -280 1570 -260 {lab=bop}
+N 1630 -280 1630 -260 {lab=vcm}
+C {lab_pin.sym} 1630 -280 2 0 {name=l107 lab=vcm}
+C {lab_pin.sym} 1600 -320 3 0 {name=l108 lab=ck1}
+C {lab_pin.sym} 1600 -220 1 0 {name=l109 lab=ck1b}
+C {lab_pin.sym} 1600 -280 1 0 {name=l110 lab=vss}
+C {lab_pin.sym} 1600 -260 3 0 {name=l111 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -180 1 0 {name=MBp7 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -120 3 0 {name=MBp8 w=1.2u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+N 1570 -160 1570 -140 {lab=bop}
+N 1630 -160 1630 -140 {lab=vcm}
+C {lab_pin.sym} 1630 -160 2 0 {name=l112 lab=vcm}
+C {lab_pin.sym} 1600 -200 3 0 {name=l113 lab=rst}
+C {lab_pin.sym} 1600 -100 1 0 {name=l114 lab=rstb}
+C {lab_pin.sym} 1600 -160 1 0 {name=l115 lab=vss}
+C {lab_pin.sym} 1600 -140 3 0 {name=l116 lab=vdd}
+N 1500 -70 1540 -70 {lab=bcp}
+N 1540 -70 1540 160 {lab=bcp}
+N 1540 -40 1570 -40 {lab=bcp}
+N 1540 60 1570 60 {lab=bcp}
+N 1540 160 1570 160 {lab=bcp}
+C {lab_pin.sym} 1540 0 0 0 {name=l117 lab=bcp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -60 1 0 {name=MBp3 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1630 -40 2 0 {name=l118 lab=ctl}
+C {lab_pin.sym} 1600 -80 3 0 {name=l119 lab=ck2}
+C {lab_pin.sym} 1600 -40 1 0 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 40 1 0 {name=MBp6 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1630 60 2 0 {name=l121 lab=ibias}
+C {lab_pin.sym} 1600 20 3 0 {name=l122 lab=ck1}
+C {lab_pin.sym} 1600 60 1 0 {name=l123 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 140 1 0 {name=MBp9 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1630 160 2 0 {name=l124 lab=ibias}
+C {lab_pin.sym} 1600 120 3 0 {name=l125 lab=rst}
+C {lab_pin.sym} 1600 160 1 0 {name=l126 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1900 -100 0 0 {name=CBn model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+N 1900 -130 1940 -130 {lab=bon}
+N 1940 -400 1940 -130 {lab=bon}
+N 1940 -400 1970 -400 {lab=bon}
+N 1940 -280 1970 -280 {lab=bon}
+N 1940 -160 1970 -160 {lab=bon}
+C {lab_pin.sym} 1940 -200 0 0 {name=l127 lab=bon}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -420 1 0 {name=MBn1 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -360 3 0 {name=MBn2 w=1.2u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+N 1970 -400 1970 -380 {lab=bon}
+N 2030 -400 2030 -380 {lab=outn}
+C {lab_pin.sym} 2030 -400 2 0 {name=l128 lab=outn}
+C {lab_pin.sym} 2000 -440 3 0 {name=l129 lab=ck2}
+C {lab_pin.sym} 2000 -340 1 0 {name=l130 lab=ck2b}
+C {lab_pin.sym} 2000 -400 1 0 {name=l131 lab=vss}
+C {lab_pin.sym} 2000 -380 3 0 {name=l132 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -300 1 0 {name=MBn4 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -240 3 0 {name=MBn5 w=1.2u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+N 1970 -280 1970 -260 {lab=bon}
+N 2030 -280 2030 -260 {lab=vcm}
+C {lab_pin.sym} 2030 -280 2 0 {name=l133 lab=vcm}
+C {lab_pin.sym} 2000 -320 3 0 {name=l134 lab=ck1}
+C {lab_pin.sym} 2000 -220 1 0 {name=l135 lab=ck1b}
+C {lab_pin.sym} 2000 -280 1 0 {name=l136 lab=vss}
+C {lab_pin.sym} 2000 -260 3 0 {name=l137 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -180 1 0 {name=MBn7 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -120 3 0 {name=MBn8 w=1.2u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+N 1970 -160 1970 -140 {lab=bon}
+N 2030 -160 2030 -140 {lab=vcm}
+C {lab_pin.sym} 2030 -160 2 0 {name=l138 lab=vcm}
+C {lab_pin.sym} 2000 -200 3 0 {name=l139 lab=rst}
+C {lab_pin.sym} 2000 -100 1 0 {name=l140 lab=rstb}
+C {lab_pin.sym} 2000 -160 1 0 {name=l141 lab=vss}
+C {lab_pin.sym} 2000 -140 3 0 {name=l142 lab=vdd}
+N 1900 -70 1940 -70 {lab=bcn}
+N 1940 -70 1940 160 {lab=bcn}
+N 1940 -40 1970 -40 {lab=bcn}
+N 1940 60 1970 60 {lab=bcn}
+N 1940 160 1970 160 {lab=bcn}
+C {lab_pin.sym} 1940 0 0 0 {name=l143 lab=bcn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -60 1 0 {name=MBn3 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 2030 -40 2 0 {name=l144 lab=ctl}
+C {lab_pin.sym} 2000 -80 3 0 {name=l145 lab=ck2}
+C {lab_pin.sym} 2000 -40 1 0 {name=l146 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 40 1 0 {name=MBn6 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 2030 60 2 0 {name=l147 lab=ibias}
+C {lab_pin.sym} 2000 20 3 0 {name=l148 lab=ck1}
+C {lab_pin.sym} 2000 60 1 0 {name=l149 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 140 1 0 {name=MBn9 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 2030 160 2 0 {name=l150 lab=ibias}
+C {lab_pin.sym} 2000 120 3 0 {name=l151 lab=rst}
+C {lab_pin.sym} 2000 160 1 0 {name=l152 lab=vss}
+T {outputs to the inputs and to vcm, cmfb node to its reference: every frame starts from the same state} 2300 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -420 1 0 {name=MR1 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -360 3 0 {name=MR2 w=1.2u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+N 2370 -400 2370 -380 {lab=inp}
+N 2430 -400 2430 -380 {lab=outp}
+C {lab_pin.sym} 2370 -400 0 0 {name=l153 lab=inp}
+C {lab_pin.sym} 2430 -400 2 0 {name=l154 lab=outp}
+C {lab_pin.sym} 2400 -440 3 0 {name=l155 lab=rst}
+C {lab_pin.sym} 2400 -340 1 0 {name=l156 lab=rstb}
+C {lab_pin.sym} 2400 -400 1 0 {name=l157 lab=vss}
+C {lab_pin.sym} 2400 -380 3 0 {name=l158 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -300 1 0 {name=MR3 w=0.6u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -240 3 0 {name=MR4 w=1.2u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+N 2370 -280 2370 -260 {lab=inn}
+N 2430 -280 2430 -260 {lab=outn}
+C {lab_pin.sym} 2370 -280 0 0 {name=l159 lab=inn}
+C {lab_pin.sym} 2430 -280 2 0 {name=l160 lab=outn}
+C {lab_pin.sym} 2400 -320 3 0 {name=l161 lab=rst}
+C {lab_pin.sym} 2400 -220 1 0 {name=l162 lab=rstb}
+C {lab_pin.sym} 2400 -280 1 0 {name=l163 lab=vss}
+C {lab_pin.sym} 2400 -260 3 0 {name=l164 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -180 1 0 {name=MR5 w=2u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -120 3 0 {name=MR6 w=4u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+N 2370 -160 2370 -140 {lab=outp}
+N 2430 -160 2430 -140 {lab=vcm}
+C {lab_pin.sym} 2370 -160 0 0 {name=l165 lab=outp}
+C {lab_pin.sym} 2430 -160 2 0 {name=l166 lab=vcm}
+C {lab_pin.sym} 2400 -200 3 0 {name=l167 lab=rst}
+C {lab_pin.sym} 2400 -100 1 0 {name=l168 lab=rstb}
+C {lab_pin.sym} 2400 -160 1 0 {name=l169 lab=vss}
+C {lab_pin.sym} 2400 -140 3 0 {name=l170 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -60 1 0 {name=MR7 w=2u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 3 0 {name=MR8 w=4u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+N 2370 -40 2370 -20 {lab=outn}
+N 2430 -40 2430 -20 {lab=vcm}
+C {lab_pin.sym} 2370 -40 0 0 {name=l171 lab=outn}
+C {lab_pin.sym} 2430 -40 2 0 {name=l172 lab=vcm}
+C {lab_pin.sym} 2400 -80 3 0 {name=l173 lab=rst}
+C {lab_pin.sym} 2400 20 1 0 {name=l174 lab=rstb}
+C {lab_pin.sym} 2400 -40 1 0 {name=l175 lab=vss}
+C {lab_pin.sym} 2400 -20 3 0 {name=l176 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 80 1 0 {name=MR9 w=1u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+T {cmfb node to its reference} 2460 110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2370 100 0 0 {name=l177 lab=ctl}
+C {lab_pin.sym} 2430 100 2 0 {name=l178 lab=ibias}
+C {lab_pin.sym} 2400 60 3 0 {name=l179 lab=rst}
+C {lab_pin.sym} 2400 100 1 0 {name=l180 lab=vss}
