@@ -2,7 +2,7 @@ CELLS := bootsw ota capset setsw phasebuf comparator ladder decode bias
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists test signoff converter clean
+.PHONY: all netlists test signoff converter crossings compare-schematics clean
 all: netlists
 
 netlists: $(CELLS:%=build/xschem/%.spice)
@@ -15,6 +15,7 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -qi '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; exit 1; }
 
 test:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
@@ -23,6 +24,30 @@ signoff: netlists
 clean:
 	rm -rf build
 
+# signoff sim exits non-zero while rows of the converter are pending, so the record and the
+# printed figures decide whether the converter ran
+CONVERTER_RUN := build/signoff/ansca.sim.converter/spec/converter/tt
 converter: netlists
-	signoff sim signoff/ansca.toml converter --corner tt --samples 0
-	cat build/signoff/ansca.sim.converter/spec/converter/tt/record.txt
+	rm -rf $(CONVERTER_RUN)
+	-signoff sim signoff/ansca.toml converter --corner tt --samples 0 >build/converter.log 2>&1
+	@test -s $(CONVERTER_RUN)/record.txt || { cat build/converter.log; echo "no decision record"; exit 1; }
+	cat $(CONVERTER_RUN)/record.txt
+	grep -E '^converter tt:|^row ' build/converter.log
+
+crossings: netlists
+	$(PYTHON) tools/crossings.py
+
+# netgen against the netlists of an earlier commit, for example make compare-schematics REF=862150c
+compare-schematics:
+	tools/compare_schematics.sh $(REF)
+
+# magic exits 0 after a script error, so the written views are the check
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/ota.mag build/layout/mdac_core.mag build/layout/mdac_core.gds
+	$(MAGIC) layout/ota.tcl </dev/null >build/layout/ota.log 2>&1
+	@test -s build/layout/ota.mag || { echo "no build/layout/ota.mag, see build/layout/ota.log"; exit 1; }
+	$(MAGIC) layout/mdac_core.tcl </dev/null >build/layout/mdac_core.log 2>&1
+	@test -s build/layout/mdac_core.mag -a -s build/layout/mdac_core.gds || { echo "no mdac_core layout, see build/layout/mdac_core.log"; exit 1; }
