@@ -82,7 +82,17 @@ let loop_phase = 180/pi*cph(loop)
 meas ac dm_dc_db find loop_db at=10k
 meas ac dm_unity_hz when loop_db=0 fall=1
 meas ac dm_phase find loop_phase when loop_db=0 fall=1
-let pm_deg = 180 + dm_phase
+
+* cph unwraps from the first point, which can start a turn away, so the crossover phase
+* is brought into (-360, 0] before the margin is taken
+let dm_wrapped = dm_phase
+while dm_wrapped > 0
+  let dm_wrapped = dm_wrapped - 360
+end
+while dm_wrapped <= -360
+  let dm_wrapped = dm_wrapped + 360
+end
+let pm_deg = 180 + dm_wrapped
 print pm_deg
 
 * common-mode loop: the cmfb node sits inside the ota, so the loop is not cut.
@@ -112,7 +122,14 @@ let cmloop_phase = 180/pi*cph(cmloop)
 meas ac cm_dc_db find cmloop_db at=10k
 meas ac cm_unity_hz when cmloop_db=0 fall=1
 meas ac cm_phase find cmloop_phase when cmloop_db=0 fall=1
-let cm_pm_deg = 180 + cm_phase
+let cm_wrapped = cm_phase
+while cm_wrapped > 0
+  let cm_wrapped = cm_wrapped - 360
+end
+while cm_wrapped <= -360
+  let cm_wrapped = cm_wrapped + 360
+end
+let cm_pm_deg = 180 + cm_wrapped
 print cm_pm_deg
 .endc
 .end
