@@ -13,23 +13,6 @@ xsw_a a_topp a_topn a_csp a_csn a_cfp a_cfn sump sumn outp outn vcm refp refn
 * set b never tracks the input, so its cs-cf switch stays open and only loads like set a's
 xsw_b b_topp b_topn b_csp b_csn b_cfp b_cfn sump sumn outp outn vcm refp refn
 + b_ts b_tsb b_ta b_tab b_cfo b_cfob b_cso b_csob b_dp b_dpb b_dn b_dnb b_dm b_dmb vss vdd vdd vss setsw
-* estimated wire loads of the core while it is simulated as a schematic
-xcw_sump sump vss cparasitic c=20f
-xcw_sumn sumn vss cparasitic c=20f
-xcw_outp outp vss cparasitic c=30f
-xcw_outn outn vss cparasitic c=30f
-xcw_a_topp a_topp vss cparasitic c=25f
-xcw_a_topn a_topn vss cparasitic c=25f
-xcw_a_csp a_csp vss cparasitic c=20f
-xcw_a_csn a_csn vss cparasitic c=20f
-xcw_a_cfp a_cfp vss cparasitic c=20f
-xcw_a_cfn a_cfn vss cparasitic c=20f
-xcw_b_topp b_topp vss cparasitic c=25f
-xcw_b_topn b_topn vss cparasitic c=25f
-xcw_b_csp b_csp vss cparasitic c=20f
-xcw_b_csn b_csn vss cparasitic c=20f
-xcw_b_cfp b_cfp vss cparasitic c=20f
-xcw_b_cfn b_cfn vss cparasitic c=20f
 xin_p vinp a_cfp a_on a_onb vdd vss bootsw
 xin_n vinn a_cfn a_on a_onb vdd vss bootsw
 .ends mdac
