@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first circuit was built, with its cause and the fix that was kept.
+Each entry is a failure met while the circuit was built, with its cause and the fix that was kept.
 
 OTA and bias
 ------------
@@ -34,6 +34,25 @@ Loop bench operating point
    DC paths of 1 Tohm on the summing nodes fought gmin, and the operating point silently fell into a transient
    one with the outputs at 3.06 V. The paths are now 1 Gohm.
 
+Input-pair offset at short length
+   The kit gives every MOS a length spread of 3 nm (one sigma) besides its threshold mismatch, and near the
+   minimum length the threshold rolls off steeply with length. A 128/0.5 um input pair showed 3.0 mV of
+   offset sigma in a 20-sample DC run at tt, where the threshold term alone predicts 1.2 mV. At 1 um length
+   the same pair gives 1.0 mV, and the zero-input residue referred to the input has a sigma of 1.6 mV at tt
+   (offset bench, 20 samples).
+
+Summing-node memory between phases
+   Each set's calibrated gain came out 0.3 % below 15/8 at tt and 0.55 % below at ff_cold, of which finite OTA
+   gain explains only 0.03 %. A block run traced the rest. With a DC input of +-0.25 V, set A's first
+   amplification (from reset) gave a gain of 1.8738 and set B's, which follows set A's, gave 1.8707 at tt.
+   When the early phase falls, the loop opens for 4 ns and the OTA output runs 80 mV away, and the floating
+   summing nodes follow it through the input pair's capacitance. The differential voltage left on the OTA
+   input capacitance (about 2.5 mV for a 0.47 V residue) joins the next set's top-plate charge, so every
+   amplification after the first loses a share of gain proportional to the previous residue. In a diagnostic
+   run with an ideal switch shorting sump to sumn during the non-overlap, set B's gain rose to 1.8744, which is
+   finite gain alone. The error is linear, so the test-mode calibration measures it in GA and GB; the circuit
+   keeps it, and the gains that the model predicts must include it.
+
 Noise bench
    The 1 Gohm DC paths of the noise bench added about 44 uV of noise. They are marked noiseless.
 
@@ -59,6 +78,43 @@ Boost capacitor
 Decision time under mismatch
    The comparator testbench measured the delay to the expected output, so a sample that decided wrongly read
    80 ns. It now measures to whichever output rises first and counts wrong decisions apart.
+
+Loop bench phase
+   With an early layout of the OTA, 1.7 fF from a CMFB plate to inn made a local loop, the loop phase started
+   a whole turn away, and pm_deg read 446 degrees. The bench now brings the crossover phase into one turn
+   before it takes the margin, and the coupling was removed from the layout.
+
+Comparator threshold search
+   In an ngspice ``let`` line, ``>`` redirects output to a file, so the first bisection wrote files and never
+   compared. The comparisons use ``gt``. Vectors assigned inside the loop are kept in the const plot
+   (``let const.name``) because each transient starts a new plot that ``destroy all`` then removes.
+
+Layout
+------
+
+Magic and the kit's device generators
+   Magic exits 0 after a script error and can leave the previous layout in place, so ``make layout`` deletes
+   the views first and checks that new ones exist. ``save`` of a path named the GDS top cell after the path;
+   the scripts set the cell name and use ``writeall force``. With build/layout on the search path, ``load``
+   reopened the previous run's core and drew over it, so the top cell is created before ``addpath``.
+   Generated device cells got random names that two runs could repeat for different devices, so the OTA
+   script renames each one after its instance.
+
+Device placement
+   With the bottom poly contact off, the MOS generator puts the diffusion 0.095 um below the cell origin,
+   and gate bars placed from the origin made Metal1 notches. Devices are placed from their box edge, and only
+   the top contact row is drawn, because the unused bottom pads failed the Metal1 minimum area.
+
+Taps and dummies
+   Tap strips that reached the cell edge grew ThickGateOx and pSD outside the cell box, and n+ taps close to
+   the nwell edge failed NW.e1 and LU.b; the strips are inset and the nwell enlarged. A dummy with source and
+   drain on the tail counted as an extra device in LVS, so the input pair's dummies have every terminal on
+   vss. TopVia1 strips 0.2 um inside TopMetal1 gave 14 TV1.d errors; they are inset by 0.5 um.
+
+Input coupling to switched nodes
+   The inn lines ran beside the CMFB plate lines aop and bop and picked up 1.3 to 1.7 fF that inp did not.
+   The Metal4 bus was reordered with a vss line between the inputs and ibias, so every switched node is within
+   0.3 fF of both inputs.
 
 Product code
 ------------
