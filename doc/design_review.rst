@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before circuit work by reading and hand calculation, and the numeric check of the
-calibration equations found two more faults. A second review of the plan added the cases R1 to R3. Each
+calibration equations found two more faults. A second review of the plan added the cases R1 to R3, and the review of the first circuit
+added V1 to V6. Each
 finding is listed with its failing case, its severity, the fix and the test or run that covers it. A finding
 marked *later* is covered by a part that is not built yet, and that part is on the pending list
 (signoff/pending).
@@ -56,8 +57,9 @@ marked *later* is covered by a part that is not built yet, and that part is on t
      - minor
      - Budget corrected, and the settle bench starts from a real ping-pong state.
      - Now: settle bench at every corner, with a 1.000 V step from the OTA reset state into the first
-       amplify phase while set B samples. Inside a running ping-pong sequence the range limits a step to
-       0.99 V; a bench from such a state, with the other set's DAC charge, is not built yet (pending).
+       amplify phase, and a 0.957 V step inside a running conversion (r1 = -0.04 V, set B forced to +1 so
+       that its DAC charge comes with the step, r2 = -1.0 V, the largest the range allows). The row takes the
+       worse; at tt the step from reset is the harder one (0.041 against 0.013 mV), so both stay.
    * - L1
      - Nominal weights already give 0.5 LSB DC error, so the calibration rows pass even when the
        calibration returns its start values.
@@ -105,8 +107,12 @@ marked *later* is covered by a part that is not built yet, and that part is on t
        residue and the GA estimate comes out about 10 % low. Calibration fails above about 8 mV of offset.
      - serious
      - OTA offset plus sampling pedestal must stay below 6 mV at 3 sigma, checked by a mismatch run, and the
-       model runs the calibration frames at both offset limits.
-     - Later: OTA mismatch run and the model.
+       model runs the calibration frames at both offset limits. The input pair grew from 24/0.5 um to
+       128/1 um, because the kit's length spread made a 0.5 um pair three times worse than its threshold
+       mismatch alone.
+     - Now: project row ``ota_offset`` (offset bench, set A's zero-input residue referred to the input, 20
+       fixed-seed samples at tt, ss_hot and ff_cold; sigma 1.6 mV in runs of this bench at each corner).
+       Later: the model at both offset limits.
    * - R2
      - A 10-bit output word covers only -1 V to +1 V, so the untrimmed offset clips the top codes of a
        full-scale tone.
@@ -122,3 +128,53 @@ marked *later* is covered by a part that is not built yet, and that part is on t
      - The product starts at G_s(0), and a residue r_m starts at G_s(m).
      - Now: ``tests/test_reconstruct.py`` reconstructs a known input and known residues in volts without
        endpoint correction.
+   * - V1
+     - The converter testbench costs 65 to 87 CPU-minutes a corner against its 20, and CI took 67 of its
+       120 minutes before the extracted core and more mismatch samples.
+     - serious
+     - Cheaper integration settings checked against a tight reference, a leaner logic and shorter decks,
+       with every input and frame kept. CI prints its own CPU time.
+     - Converter figure ``cpu_min`` at every corner, the accuracy tables in the converter testbench notes,
+       the CPU ledger there, and the total that .ci/run prints.
+   * - V2
+     - In a clean clone with an empty HOME the README's test command failed (no pytest), and ``make
+       converter`` ended in a make error after its figures.
+     - serious
+     - ``make test`` installs what the tests import (requirements.txt). ``make converter`` prints the
+       record and the figures and fails only when no record was written, because signoff exits non-zero
+       while converter rows are pending.
+     - ``make test`` in a fresh clone with an empty HOME; .ci/run runs it.
+   * - V3
+     - Every leaf schematic was a grid of devices joined by net labels, written by a script.
+     - serious
+     - The analog leaf cells (ota, bias, bootsw, comparator, capset, ladder, setsw) are drawn with wires,
+       halves mirrored and sizing reasons beside the devices, and the drafting script is removed. decode
+       and phasebuf are still drafted grids; they are redrawn from gate symbols with the sequencer.
+     - ``make compare-schematics REF=862150c``: netgen reports "Netlists match uniquely" for all seven
+       cells against the netlists before the redraw (after the offset resizing). The start-up fault patch
+       follows the redrawn bias and still fails ``bias_startup`` (30 us at ff_cold in a run of the patched
+       copy).
+   * - V4
+     - Each set's calibrated gain sat 0.3 % below 15/8 at tt and 0.55 % at ff_cold, and finite OTA gain
+       explained only 0.03 %.
+     - serious
+     - Traced to summing-node memory: the differential voltage left on the OTA input capacitance during
+       the non-overlap joins the next set's charge (design failures, summing-node memory). The calibration
+       measures it; the model must include it.
+     - Block run of set A's first and set B's following amplification (1.8738 against 1.8707 at tt, 1.8744
+       with the summing nodes shorted in the non-overlap). Project rows gain_a_phys_pct and gain_b_phys_pct.
+   * - V5
+     - The loop and noise benches joined the capacitor sets straight to the OTA, without the switches in
+       the feedback path.
+     - minor
+     - The loop bench instantiates mdac_core with setsw at its amplify-phase state, the other set sampling and
+       the sub-ADC's comparators through their multiplexer as load, in both configurations. The noise bench
+       has the same switches around the schematic OTA and capacitor sets.
+     - loop and noise benches at every corner; the loop row on the extracted core.
+   * - V6
+     - start_us read 0 at every corner, because it was taken from the end of a 10 us ramp and clipped.
+     - minor
+     - Measured from the moment vdd passes 3.0 V, with a 100 ns ramp beside the 10 us one; the figure is
+       the later of the two.
+     - startup bench at every corner (0.154 us at tt from the 100 ns ramp), and the start-up fault.
+
