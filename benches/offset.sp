@@ -1,8 +1,9 @@
 ANSCA zero-input residue of set a: ota offset and sampling pedestal
 .include ../spice/mdac.spice
 * set a samples vcm on its top plates and the reset ota output on its bottom plates, as in test mode,
-* then amplifies with code 0 while set b samples. The residue at the end of the phase, referred to the
-* input by 15/8, is the offset that the calibration frames and the range must absorb.
+* then amplifies with code 0 while set b samples. Because the top plates sample vcm rather than the ota
+* input, the residue carries 2.4 times the ota's offset, so r1/2.4 is the ota offset plus sampling pedestal
+* that the calibration frames must keep below 6 mV.
 .param t1=100n early=2n gap=4n half=83.333n edge=0.5n
 .param tamp={t1+gap}
 
@@ -52,7 +53,8 @@ save outp outn
 tran 1n 185n
 let residue = v(outp) - v(outn)
 meas tran r1 find residue at=181.33n
-let offset_mv = 1000*r1/1.875
-print offset_mv
+let residue_mv = 1000*r1
+let offset_mv = residue_mv/2.4
+print residue_mv offset_mv
 .endc
 .end

@@ -110,8 +110,9 @@ marked *later* is covered by a part that is not built yet, and that part is on t
        model runs the calibration frames at both offset limits. The input pair grew from 24/0.5 um to
        128/1 um, because the kit's length spread made a 0.5 um pair three times worse than its threshold
        mismatch alone.
-     - Now: project row ``ota_offset`` (offset bench, set A's zero-input residue referred to the input, 20
-       fixed-seed samples at tt, ss_hot and ff_cold; sigma 1.6 mV in runs of this bench at each corner).
+     - Now: project row ``ota_offset`` (offset bench: set A's zero-input residue over 2.4, 20 fixed-seed
+       samples at tt, ss_hot and ff_cold). On the extracted core at tt, mean minus and plus 3 sigma came to
+       -4.48 and +4.04 mV.
        Later: the model at both offset limits.
    * - R2
      - A 10-bit output word covers only -1 V to +1 V, so the untrimmed offset clips the top codes of a

@@ -38,8 +38,8 @@ Input-pair offset at short length
    The kit gives every MOS a length spread of 3 nm (one sigma) besides its threshold mismatch, and near the
    minimum length the threshold rolls off steeply with length. A 128/0.5 um input pair showed 3.0 mV of
    offset sigma in a 20-sample DC run at tt, where the threshold term alone predicts 1.2 mV. At 1 um length
-   the same pair gives 1.0 mV, and the zero-input residue referred to the input has a sigma of 1.6 mV at tt
-   (offset bench, 20 samples).
+   the same pair gives 1.0 mV, and set A's zero-input residue has a sigma of 3.0 mV at tt (offset bench,
+   20 samples, schematic core).
 
 Summing-node memory between phases
    Each set's calibrated gain came out 0.3 % below 15/8 at tt and 0.55 % below at ff_cold, of which finite OTA
