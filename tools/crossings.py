@@ -4,6 +4,7 @@ doc/crossings.rst from the tables that signoff leaves. Run by `make crossings`, 
 import argparse
 import concurrent.futures
 import datetime
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -22,8 +23,8 @@ BENCHES = {
     "startup": "bias",
     "bootsw": "bootsw",
     "comparator": "comparator and ladder",
-    "offset": "mdac (zero-input residue)",
-    "settle": "whole converter (settling)",
+    "offset": "mdac, zero-input residue",
+    "settle": "whole converter",
 }
 
 
@@ -32,8 +33,19 @@ def simulate(bench, corner, out):
     done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
                            "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
     (out / f"{bench}-{corner}.log").write_text(done.stdout + done.stderr)
-    table = folder / "spec" / "table.md"
-    if done.returncode != 0 or not table.exists():
+    (out / f"{bench}-{corner}.commit").write_text(commit() + "\n")
+
+
+def commit():
+    found = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return found.stdout.strip() or "unknown"
+
+
+def collect(bench, corner, out):
+    """Rows of signoff's table for one run, or the printed figures where no row is judged there."""
+    log = out / f"{bench}-{corner}.log"
+    table = out / f"{bench}-{corner}" / "spec" / "table.md"
+    if not log.exists() or not table.exists():
         return bench, corner, None
     rows = []
     for line in table.read_text().splitlines()[2:]:
@@ -42,8 +54,13 @@ def simulate(bench, corner, out):
             raise SystemExit(f"unexpected line in {table}: {line}")
         about, limit, worst, unit, _, _, _, status = cells
         rows.append((about, limit, worst, unit, status))
-    if not rows:
+    if rows:
+        return bench, corner, rows
+    printed = re.search(rf"(?m)^{bench} {corner}: (.*)$", log.read_text())
+    if not printed:
         return bench, corner, None
+    for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", printed.group(1)):
+        rows.append((f"{name} (printed, no row at this corner)", "", value, "", "not judged here"))
     return bench, corner, rows
 
 
@@ -51,24 +68,29 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--only", nargs="*", default=list(BENCHES), help="benches to run again")
     arguments = parser.parse_args()
     out = ROOT / arguments.out
     out.mkdir(parents=True, exist_ok=True)
 
-    jobs = [(bench, corner) for bench in BENCHES for corner in CROSSINGS]
+    jobs = [(bench, corner) for bench in arguments.only for corner in CROSSINGS]
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-        results = list(pool.map(lambda job: simulate(*job, out), jobs))
+        list(pool.map(lambda job: simulate(*job, out), jobs))
+    results = [collect(bench, corner, out) for bench in BENCHES for corner in CROSSINGS]
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    made = f"commit {commit}{' with uncommitted changes' if dirty else ''}, {datetime.date.today()}"
+    made = {}
+    for bench in BENCHES:
+        stamps = sorted({(out / f"{bench}-{corner}.commit").read_text().strip()
+                         for corner in CROSSINGS if (out / f"{bench}-{corner}.commit").exists()})
+        made[bench] = ", ".join(stamps) or "no run"
 
     lines = ["Corner crossings", "================", "",
              "Each block's shortest testbench was run once at the crossings that the specification's",
-             "ranges allow, beside the four sign-off corners. The figures are schematic figures from",
-             f"``make crossings`` ({made}). Status is signoff's own word for each figure.", "",
+             "ranges allow, beside the four sign-off corners, by ``make crossings``"
+             f" ({datetime.date.today()}). The blocks are schematics, and loop, offset and settle",
+             "simulate the extracted MDAC core. Status is signoff's own word for each figure. The runs",
+             "of each bench were made at these commits: "
+             + "; ".join(f"{bench} {stamp}" for bench, stamp in made.items()) + ".", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - crossing", "     - process, passives,"
              " temperature, supply"]
     for corner, text in CROSSINGS.items():
@@ -83,7 +105,7 @@ def main():
         failed += [f"{bench} at {corner}" for corner in missing]
         abouts = next((rows for rows in found.values() if rows), [])
         for index, (about, limit, _, unit, _) in enumerate(abouts):
-            lines += [f"   * - {bench} ({block})", f"     - {about}", f"     - {limit} {unit}"]
+            lines += [f"   * - {bench} ({block})", f"     - {about}", f"     - {limit} {unit}".rstrip()]
             for corner in CROSSINGS:
                 rows = found.get(corner)
                 if rows is None or index >= len(rows):
