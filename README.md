@@ -66,12 +66,22 @@ Rows that are not met, and parts not built yet, are listed in `signoff/pending`,
 On a fresh machine with the tools below, from the repository root:
 
 ```
+make test           # installs numpy and pytest (requirements.txt), then runs the product-code tests
 make converter      # the converter at typical: its DC conversions, test-mode frames and figures
-python3 -m pytest -q tests
 ```
 
-`bash .ci/run` is what CI runs: it installs the Python packages, builds the netlists from the schematics,
-runs the tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+| target | what it does |
+|---|---|
+| `make netlists` | netlists the xschem leaf cells into `build/xschem` |
+| `make layout` | draws the OTA and the MDAC core with Magic into `build/layout` |
+| `make test` | installs what the tests import and runs `python3 -m pytest -q tests` |
+| `make converter` | runs the converter testbench at tt, prints its decision record and figures |
+| `make crossings` | runs each block's shortest bench at the crossings and writes `doc/crossings.rst` |
+| `make compare-schematics REF=commit` | netgen of each analog leaf cell against its netlist at an earlier commit |
+
+`bash .ci/run` is what CI runs: it builds the netlists and the layout, runs `make test`, then `signoff run`
+on each configuration in `signoff/` (`ansca.toml` of kind models, `mdac_core.toml` of kind analog for the
+drawn core), prints `signoff/pending` and its own CPU time.
 
 ## Tools
 
@@ -79,13 +89,16 @@ runs the tests, then `signoff run` on each configuration in `signoff/`, and prin
 |---|---|
 | signoff | the project's sign-off command; only a last line of `SIGNOFF PASS` is signed off |
 | xschem | netlists the leaf cells (`make netlists`) |
+| Magic 8.3 | draws the OTA and the MDAC core from `layout/*.tcl` with the kit's device generators |
+| KLayout, netgen | DRC and LVS inside signoff; netgen also in `make compare-schematics` |
 | ngspice 45 | every simulation, with the kit's PSP and r3_cmc OSDI models |
 | IHP SG13G2 PDK | in `$PDK_ROOT/ihp-sg13g2` |
 | Python 3.11, numpy, pytest | the product code in `ansca/` and its tests |
 
 The product code needs only numpy. scipy was not needed by any of it, so it is not installed.
-`tools/plot_dc.py`, which draws `doc/plots/dc_error_tt.png` from a decision record, also needs matplotlib;
-CI does not run it.
+`tools/plot_dc.py`, which draws `doc/plots/dc_error_tt.png` from a decision record, needs matplotlib, and
+`tools/plot_layout.py`, which draws `doc/plots/mdac_core_layout.png` from the core's GDS, needs KLayout's
+Python module (`$PYTHON_EXE`); CI runs neither.
 
 ## Layout of the repository
 
@@ -93,9 +106,10 @@ CI does not run it.
 |---|---|
 | `xschem/` | leaf cells: bootsw, ota, capset, setsw, phasebuf, comparator, ladder, decode, bias |
 | `spice/` | upper levels: mdac_core, mdac, subadc, ansca |
-| `benches/` | ngspice testbenches, and the converter's command testbench in `benches/converter/` |
+| `layout/` | Magic scripts of the drawn blocks: ota and mdac_core |
+| `benches/` | ngspice testbenches, the converter's command testbench in `benches/converter/`, and the crossing corners |
 | `ansca/` | product code: decision records, reconstruction, calibration, DC error, power, ideal stage |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review, converter testbench notes, design failures |
-| `tools/draft_sch.py` | drafts an xschem schematic from a device list; the drafted schematics say so |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `doc/` | datasheet, design review, converter testbench notes, crossing table, design failures, plots |
+| `tools/` | plot scripts, the crossing runner and the schematic comparison |
