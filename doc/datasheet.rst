@@ -119,3 +119,42 @@ quarter of the old estimate and takes three quarters of the new one, because the
 at -1.04, and scales the gains so that (GA - 1)/(GB - 1) equals the ratio of the sets' DAC spans, because
 zero-input frames cannot separate GA from GB. The calibrated DAC steps keep one common scale factor from the
 nominal start, which endpoint-corrected figures do not see.
+
+Residue gain
+------------
+
+Each set's gain is 15/8 less the finite-gain share 1/(A beta), about 0.03 %, and less a share from the
+summing-node memory of the shared OTA. When a set's phase ends, the loop is open for 4 ns and the floating
+summing nodes follow the output, so the OTA input capacitance keeps a differential voltage proportional to
+the residue just amplified, and that charge joins the next set's top-plate charge. Every amplification after
+the first therefore loses gain in proportion to the previous residue. In a block run at tt with a 0.25 V DC
+input, set A's first amplification had a gain of 1.8738 and set B's following one 1.8707, and with the
+summing nodes shorted during the non-overlap (a diagnostic run only) set B's gain was 1.8744. The effect is
+linear, so the test-mode calibration measures it in GA and GB. The calibrated gains of the CI run of the
+first circuit sat 0.3 % below 15/8 at tt and 0.55 % at ff_cold, where the OTA runs furthest in the open
+interval.
+
+Layout
+------
+
+The MDAC core (the OTA, its CMFB and both capacitor sets) is drawn in Magic by ``layout/ota.tcl`` and
+``layout/mdac_core.tcl`` from the kit's device generators. It measures 167.1 x 158.2 um (26,435 um2). The
+capacitor array is on the left and the OTA on the right, with a 10 um channel between them in which sump,
+sumn, outp and outn run on Metal4 to the top edge, a grounded track between the inputs and the outputs. Every
+array net leaves on the top edge, where the set switches sit.
+
+The array holds 17 rows of 6 units of 6.2 x 6.2 um at a 9 um pitch. The outer rows and columns are dummies
+with both plates on vss. Each of the four inner columns is one set and side (a_topp, b_topn, b_topp, a_topn
+from left to right, so sets A and B are placed ABBA and the n side mirrors the p side), and each column
+alternates 8 Cf and 7 Cs units, so that Cs and Cf of a set and side share one centroid in x and y. The top
+plates are joined on TopMetal1 down each column over a grounded Metal5 mesh, and the bottom-plate buses run
+on Metal4 under the units or the mesh. Each top-plate net carries about 32 fF of wiring, equal within 1 %
+between the sets and sides, with 0.2 fF to the other set's bottom plates.
+
+The OTA measures 97.1 x 91.3 um. The folded cascode is mirrored about a vertical axis, with the sinks at the
+bottom, then the NMOS cascodes, the input pair, the PMOS cascodes and the folding sources at the top. The
+input pair is common-centroid (ABBA halves of four fingers) with tied dummies, flanked by the two halves of
+the tail source, and the sinks and folding sources are interdigitated with dummy fingers at the row ends. The
+bias branch, the CMFB and the reset switches sit east of a Metal4 bus, with the CMFB capacitors above them.
+The signal ports face the array and the clocks leave on the east edge. ``doc/plots/mdac_core_layout.png``
+shows the core.
