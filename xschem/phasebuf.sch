@@ -609,4 +609,4 @@ C {lab_pin.sym} 2120 4650 0 1 {name=l453 lab=sel}
 C {lab_pin.sym} 2080 4680 0 0 {name=l454 lab=selb}
 C {lab_pin.sym} 2120 4710 0 1 {name=l455 lab=vss}
 C {lab_pin.sym} 2120 4680 0 1 {name=l456 lab=vss}
-T {drafted with tools/draft_sch.py, edited as a schematic since} -400 -500 0 0 0.2 0.2 {}
+T {devices in a grid, joined by net labels} -400 -500 0 0 0.2 0.2 {}

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Converter testbench: eight DC conversions, the twelve test-mode frames and two
-full conversions for power, each an independent ngspice deck, at most four at once.
+"""Converter testbench: eight DC conversions, the twelve test-mode frames, two full conversions for
+power and two stretched-phase runs for the physical residue gains, each an independent ngspice deck.
 
 Run by signoff as a command bench; it reads SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VDDD and prints its figures as name = value.
@@ -12,11 +12,13 @@ import resource
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from ansca.measure import power_mw  # noqa: E402
+from ansca.physical import Reading, deviation_pct, input_gain, physical_gains  # noqa: E402
 from ansca.records import DC_DECISIONS, FRAMES, RESIDUE_DECISIONS, RecordError, read_record  # noqa: E402
 from ansca.report import figures  # noqa: E402
 
@@ -24,18 +26,37 @@ HALF = 1 / 12e6
 GAP = 4e-9
 EARLY = 2e-9
 EDGE = 0.5e-9
-SETTLE = 100e-9
+SETTLE = 20e-9
 SAMPLE = 40e-9
+STRETCH = 300e-9
 DC_INPUTS = (-0.99, -0.71, -0.43, -0.15, 0.13, 0.41, 0.69, 0.97)
 POWER_INPUT = 0.41
+GAIN_INPUTS = (-0.13, 0.13)
 REFP, REFN, VCM = 2.03, 0.97, 1.5
 PARALLEL = 4
+PHASES = ("trk", "trke", "p1", "p1e", "p2", "p2e")
+PINS = ("tm", "fa_en", "fa_up", "fa_dn", "fb_en", "fb_up", "fb_dn")
 OUTPUTS = ("da_up", "da_dn", "db_up", "db_dn")
 DAC = ("xdut.a_dp", "xdut.a_dn", "xdut.b_dp", "xdut.b_dn")
+
+# reltol 3e-4 with the default trtol matches gear at reltol 1e-5 in every code of the checked decks
+# (doc/converter.rst). reltol 3e-4 with trtol 20 and trapezoidal integration are faster but move codes,
+# and trapezoidal integration also stops with "timestep too small" on some decks.
+# rshunt of 1 Tohm gives the operating point a path to ground at every node, and without it the
+# operating point fails at ss_cold and ff_cold. A summing node at 1.5 V leaks 1.5 pA through it,
+# which moves the residue by well under 1 uV in one half-period.
+SETTINGS = "method=gear reltol=3e-4 rshunt=1e12"
 
 
 class BenchError(RuntimeError):
     pass
+
+
+class Job(NamedTuple):
+    kind: str
+    volts: float
+    deck: str
+    decisions: int
 
 
 def pulses(intervals, high):
@@ -80,13 +101,9 @@ def sample_time(start, decision):
     return start + (decision + 2) * HALF + SAMPLE
 
 
-def deck(title, vin, test_mode, forced, decisions, conversions, environment):
-    start = SETTLE
-    starts = [start + n * 24 * HALF for n in range(conversions)]
-    last_half = 23 if conversions > 1 else decisions + 1
-    stop = starts[-1] + 24 * HALF if conversions > 1 else sample_time(start, decisions - 1) + 10e-9
+def circuit(title, vin, signals, environment):
+    """Supplies, references, input, phase and pin sources, and the converter with its output loads."""
     vdd, vddd = environment["vdd"], environment["vddd"]
-
     lines = [f"* ansca converter, {title}",
              f".include {environment['header']}",
              f".include {environment['netlist']}",
@@ -103,43 +120,102 @@ def deck(title, vin, test_mode, forced, decisions, conversions, environment):
         level = VCM + sign * vin / 2
         lines += [f"v{name} {name}_s 0 pwl(0 {VCM} 1n {VCM} 2n {level})", f"r{name} {name}_s {name} 50"]
 
-    # phases and test-mode pins from the bench's clock generator
-    signals = phase_intervals(starts, last_half)
-    levels = {name: vdd for name in signals}
-    if test_mode:
-        signals |= force_intervals(start, forced)
-        signals["tm"] = [(0.0, stop)]
-    for name in ("tm", "fa_en", "fa_up", "fa_dn", "fb_en", "fb_up", "fb_dn"):
-        signals.setdefault(name, [])
-        levels.setdefault(name, vddd)
-    for name, intervals in signals.items():
-        wave = pulses(intervals, levels[name]) if intervals else "0"
+    # phases at vdd and test-mode pins at vddd from the bench's clock generator
+    for name in PHASES + PINS:
+        intervals = signals.get(name, [])
+        wave = pulses(intervals, vdd if name in PHASES else vddd) if intervals else "0"
         lines += [f"v{name} {name}_s 0 {wave}", f"r{name} {name}_s {name} 100"]
 
     lines.append("xdut vinp vinn refp refn vcm p1 p1e p2 p2e trk trke tm fa_en fa_up fa_dn fb_en fb_up fb_dn "
                  "da_up da_dn db_up db_dn vdd vddd 0 ansca")
     lines += [f"c{name} {name} 0 50f" for name in OUTPUTS]
+    return lines
 
-    # trtol of 20 loosens only the truncation-error step control; frames were compared once against the
-    # defaults and reltol 1e-5 (doc/converter.rst)
-    # rshunt of 1 Tohm gives the operating point a path to ground at every node, and without it the
-    # operating point fails at ss_cold and ff_cold. A summing node at 1.5 V leaks 1.5 pA through it,
-    # which moves the residue by well under 1 uV in one half-period.
-    control = [".control", "set num_threads=1", "option trtol=20 rshunt=1e12",
-               "save " + " ".join(OUTPUTS + DAC) + " xdut.outp xdut.outn vvdd#branch vvddd#branch vrefp#branch vrefn#branch vvcm#branch",
-               f"tran 2n {stop:.4e}"]
+
+def control(saved, stop, measures):
+    return [".control", "set num_threads=1", f"option {SETTINGS}", "save " + " ".join(saved),
+            f"tran 2n {stop:.4e}", *measures, ".endc", ".end"]
+
+
+def deck(title, vin, test_mode, forced, decisions, conversions, environment):
+    start = SETTLE
+    starts = [start + n * 24 * HALF for n in range(conversions)]
+    last_half = 23 if conversions > 1 else decisions + 1
+    # a frame ends just after its last decision reaches the pins
+    stop = starts[-1] + 24 * HALF if conversions > 1 else sample_time(start, decisions - 1) + 2e-9
+
+    signals = phase_intervals(starts, last_half)
+    if test_mode:
+        signals |= force_intervals(start, forced)
+        signals["tm"] = [(0.0, stop)]
+
+    measures = []
     for decision in range(decisions):
         side = "a" if decision % 2 == 0 else "b"
         time = sample_time(start, decision)
         for pin in ("up", "dn"):
-            control.append(f"meas tran pin_{pin}_{decision} find v(d{side}_{pin}) at={time:.4e}")
-            control.append(f"meas tran dac_{pin}_{decision} find v(xdut.{side}_d{'p' if pin == 'up' else 'n'}) at={time:.4e}")
+            measures.append(f"meas tran pin_{pin}_{decision} find v(d{side}_{pin}) at={time:.4e}")
+            measures.append(f"meas tran dac_{pin}_{decision} find v(xdut.{side}_d{'p' if pin == 'up' else 'n'}) at={time:.4e}")
     if conversions > 1:
         window = f"from={starts[0]:.4e} to={starts[0] + conversions * 24 * HALF:.4e}"
         for source in ("vvdd", "vvddd", "vrefp", "vrefn", "vvcm"):
-            control.append(f"meas tran i_{source} avg i({source}) {window}")
-    control += [".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
+            measures.append(f"meas tran i_{source} avg i({source}) {window}")
+
+    saved = [*OUTPUTS, *DAC, "vvdd#branch", "vvddd#branch", "vrefp#branch", "vrefn#branch", "vvcm#branch"]
+    return "\n".join(circuit(title, vin, signals, environment) + control(saved, stop, measures)) + "\n"
+
+
+def gain_deck(title, vin, environment):
+    """Set A tracks vin, then each phase is stretched with its code forced to 0: set A amplifies (r1), set B
+    amplifies r1 (r2), and set A amplifies r2 (r3)."""
+    start = SETTLE
+    track = start + 2 * HALF - GAP - EARLY
+    begins = [start + 2 * HALF + index * STRETCH for index in range(4)]
+    ends = [begin - GAP - EARLY for begin in begins[1:]]
+    stop = begins[-1]
+
+    signals = {
+        "trk": [(0.0, start + 2 * HALF - GAP)],
+        "trke": [(0.0, track)],
+        "p1": [(begins[0], begins[1] - GAP), (begins[2], begins[3] - GAP)],
+        "p1e": [(begins[0], ends[0]), (begins[2], ends[2])],
+        "p2": [(begins[1], begins[2] - GAP)],
+        "p2e": [(begins[1], ends[1])],
+        "fa_en": [(0.0, stop)],
+        "fb_en": [(0.0, stop)],
+    }
+
+    # each residue is read as the early phase opens the sampling set's top plates
+    measures = [f"meas tran vinp_t find v(vinp) at={track:.4e}",
+                f"meas tran vinn_t find v(vinn) at={track:.4e}"]
+    for index, time in enumerate(ends, start=1):
+        side = "b" if index == 2 else "a"
+        measures += [f"meas tran outp_{index} find v(xdut.outp) at={time:.4e}",
+                     f"meas tran outn_{index} find v(xdut.outn) at={time:.4e}",
+                     f"meas tran mid_{index} find v(xdut.{side}_dm) at={time:.4e}"]
+    saved = ["vinp", "vinn", "xdut.outp", "xdut.outn", "xdut.a_dm", "xdut.b_dm"]
+    return "\n".join(circuit(title, vin, signals, environment) + control(saved, stop + 2e-9, measures)) + "\n"
+
+
+def plan(environment, sample=False):
+    jobs = {}
+    for index, volts in enumerate(DC_INPUTS):
+        # the power deck's first conversion is this input's dc conversion
+        if volts != POWER_INPUT or sample:
+            text = deck(f"dc input {volts:+.2f} V", volts, False, (), DC_DECISIONS, 1, environment)
+            jobs[f"dc{index}"] = Job("dc", volts, text, DC_DECISIONS)
+    for name, forced in FRAMES.items():
+        decisions = len(forced) + RESIDUE_DECISIONS
+        text = deck(f"test-mode frame {name}", 0.0, True, forced, decisions, 1, environment)
+        jobs[name] = Job("frame", 0.0, text, decisions)
+
+    # a mismatch sample judges only the calibrated DC error, so it skips power and the physical gains
+    if not sample:
+        text = deck("two conversions for power", POWER_INPUT, False, (), DC_DECISIONS, 2, environment)
+        jobs["power"] = Job("power", POWER_INPUT, text, DC_DECISIONS)
+        for name, volts in zip(("gain_lo", "gain_hi"), GAIN_INPUTS):
+            jobs[name] = Job("gain", volts, gain_deck(f"physical gains at {volts:+.2f} V", volts, environment), 0)
+    return jobs
 
 
 def simulate(name, text, folder):
@@ -168,6 +244,16 @@ def codes(values, decisions, vdd, vddd, name):
     return found, mismatches
 
 
+def reading(values, vdd, name):
+    try:
+        if min(values[f"mid_{index}"] for index in (1, 2, 3)) < vdd / 2:
+            raise BenchError(f"{name}: a forced code 0 did not reach the dac switches")
+        residues = [values[f"outp_{index}"] - values[f"outn_{index}"] for index in (1, 2, 3)]
+        return Reading(values["vinp_t"] - values["vinn_t"], *residues)
+    except KeyError as missing:
+        raise BenchError(f"{name}: {missing} was not measured") from None
+
+
 def main():
     environment = {
         "header": os.environ["SIGNOFF_HEADER"],
@@ -176,36 +262,31 @@ def main():
         "vddd": float(os.environ["SIGNOFF_VDDD"]),
     }
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/converter")).resolve()
-
-    jobs = {}
-    for index, volts in enumerate(DC_INPUTS):
-        jobs[f"dc{index}"] = ("dc", volts, deck(f"dc input {volts:+.2f} V", volts, False, (), DC_DECISIONS, 1, environment), DC_DECISIONS)
-    for name, forced in FRAMES.items():
-        decisions = len(forced) + RESIDUE_DECISIONS
-        jobs[name] = ("frame", 0.0, deck(f"test-mode frame {name}", 0.0, True, forced, decisions, 1, environment), decisions)
-    # a mismatch sample judges only the calibrated DC error, so it skips the long power deck
     sample = bool(os.environ.get("SIGNOFF_SEED"))
-    if not sample:
-        jobs["power"] = ("power", POWER_INPUT, deck("two conversions for power", POWER_INPUT, False, (), 0, 2, environment), 0)
+    jobs = plan(environment, sample)
 
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
-        results = dict(pool.map(lambda item: simulate(item[0], item[1][2], folder), jobs.items()))
+        results = dict(pool.map(lambda item: simulate(item[0], item[1].deck, folder), jobs.items()))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     lines, mismatches = ["# ansca decision record, written by benches/converter/run.py"], 0
-    for name, (kind, volts, _, decisions) in jobs.items():
-        if kind == "power":
+    for name, job in jobs.items():
+        if job.kind == "gain":
             continue
-        found, missed = codes(results[name], decisions, environment["vdd"], environment["vddd"], name)
+        found, missed = codes(results[name], job.decisions, environment["vdd"], environment["vddd"], name)
         mismatches += missed
         text = " ".join(str(code) for code in found)
-        lines.append(f"dc {volts:+.4f} codes {text}" if kind == "dc" else f"frame {name} codes {text}")
+        lines.append(f"frame {name} codes {text}" if job.kind == "frame" else f"dc {job.volts:+.4f} codes {text}")
     record = folder / "record.txt"
     record.write_text("\n".join(lines) + "\n")
 
     try:
         found = figures(read_record(record))
-    except RecordError as error:
+        if not sample:
+            low, high = (reading(results[name], environment["vdd"], name) for name in ("gain_lo", "gain_hi"))
+            ga_phys, gb_phys = physical_gains(low, high)
+            ga_input = input_gain(low, high)
+    except (RecordError, ValueError) as error:
         raise BenchError(str(error)) from None
     for line in lines[1:]:
         print(line)
@@ -216,6 +297,13 @@ def main():
         supplies = [(environment["vdd"], -power["i_vvdd"]), (environment["vddd"], -power["i_vvddd"]),
                     (REFP, -power["i_vrefp"]), (REFN, -power["i_vrefn"]), (VCM, -power["i_vvcm"])]
         print(f"power_mw = {power_mw(supplies):.4f}")
+        print(f"ga_test = {found['ga']:.6f}")
+        print(f"gb_test = {found['gb']:.6f}")
+        print(f"ga_phys = {ga_phys:.6f}")
+        print(f"gb_phys = {gb_phys:.6f}")
+        print(f"ga_input = {ga_input:.6f}")
+        print(f"gain_a_phys_pct = {deviation_pct(found['ga'], ga_phys):.4f}")
+        print(f"gain_b_phys_pct = {deviation_pct(found['gb'], gb_phys):.4f}")
     print(f"code_mismatches = {mismatches}")
     print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
 
