@@ -66,8 +66,11 @@ marked *later* is covered by a part that is not built yet, and that part is on t
      - serious
      - Known-answer test of the calibration code, comparison of each set's test-mode gain with its
        physical gain, and model figures with and without calibration.
-     - Now: ``tests/test_calibrate.py`` (the nominal start misses by more than 0.2 LSB). Later: the
-       physical-gain comparison and the model.
+     - Now: ``tests/test_calibrate.py`` (the nominal start misses by more than 0.2 LSB), and the converter
+       figures gain_a_phys_pct and gain_b_phys_pct from two stretched-phase decks, each set's gain taken on a
+       residue it sampled from the OTA output. Both miss 0.05 % (0.10 % for set B at tt, 0.12 % at ff_cold)
+       and are pending, because the calibration shares an unequal memory loss evenly between the sets.
+       Later: the model.
    * - L2
      - Ten re-acquired passes would need 256 us of transistor transient, and no bench ran the sequencer
        against the converter.
@@ -136,7 +139,9 @@ marked *later* is covered by a part that is not built yet, and that part is on t
      - Cheaper integration settings checked against a tight reference, a leaner logic and shorter decks,
        with every input and frame kept. CI prints its own CPU time.
      - Converter figure ``cpu_min`` at every corner, the accuracy tables in the converter testbench notes,
-       the CPU ledger there, and the total that .ci/run prints.
+       the CPU ledger there, and the total that .ci/run prints. Not met: the converter still takes about 64
+       CPU-minutes at tt, because the settings that halve the iterations move values by up to 0.26 LSB, and
+       the extracted core adds devices (pending).
    * - V2
      - In a clean clone with an empty HOME the README's test command failed (no pytest), and ``make
        converter`` ended in a make error after its figures.

@@ -145,6 +145,31 @@ Testbench time-out
    With the default of 30 minutes, three converter corners run side by side on a loaded machine were stopped
    by signoff before their power decks finished. The converter testbench now has 110 minutes.
 
+Leaner phase buffers
+   A phasebuf with complex gates driving the PMOS halves of the switches directly (114 to 82 devices) changed
+   the order of the switch drives in the 4 ns non-overlap. Set B's loss of gain from the summing-node memory
+   rose from 0.24 to 0.82 % and the DC error with nominal weights reached 2.5 LSB on the schematic core. The
+   original phasebuf was kept. A decode with dynamic slave latches (202 to 178 devices) kept its function.
+
+Trapezoidal integration and loose tolerances
+   Trapezoidal runs at reltol 3e-4 stopped with "timestep too small" on refp about 3 ns after a phase rise, at
+   the comparator reset, in 4 of 17 decks, because each cap_cmim unit has 55 mohm in series. Gear at reltol
+   3e-4 with trtol 20 moved four checked decks by up to 0.26 LSB from a reltol 1e-5 reference. Gear at
+   reltol 3e-4 with the default trtol is used, and its miss of 0.09 to 0.13 LSB on two decks at ss_cold is
+   recorded in the converter testbench notes.
+
+Set A's physical gain from the input
+   A first gain deck took set A's gain from the tracked input to r1, the first amplification from reset,
+   which misses the summing-node memory, and it read 0.8 % above the test-mode GA at tt. GA is now taken on a
+   residue that set A sampled from the OTA output, as in a conversion.
+
+Calibrated split of the gain between the sets
+   The summing-node memory costs set A 0.07 to 0.21 % more gain than set B, because the transitions from B to
+   A and from A to B are not alike. The calibration sets (GA - 1)/(GB - 1) to the ratio of the DAC spans,
+   which are equal to 0.003 %, so it shares the loss evenly, and the test-mode gains miss the physical ones
+   by up to 0.12 % (0.10 % for set B at tt). The linearity does not see the split. The rows gain_a_phys and
+   gain_b_phys are on the pending list with these figures.
+
 KLU
    KLU made a DC deck 1.5 times faster, but it stopped the operating point of the settle testbench with a
    singular matrix. The default solver is used everywhere.
