@@ -383,3 +383,57 @@ the shorter decks save about 10 %, and the extracted MDAC core adds 88 PSP devic
 OTA schematic) and 349 parasitic capacitors. The
 architecture's budget of 20 CPU-minutes a corner (15 before the sequencer's co-simulation) is not met, and
 the row converter_cpu stays on the pending list.
+
+CPU ledger
+----------
+
+The ledger gives each bench's CPU time at one corner, measured with ``/usr/bin/time`` around ``signoff sim``
+at tt on a loaded machine (the converter from its decks' analysis times above, the MDAC core configuration
+from one whole ``signoff run``), and the number of runs that CI makes of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - CPU a run
+     - runs in CI
+     - CPU in CI, min
+   * - converter
+     - about 64 min at tt, 80 at the cold corners
+     - 4 corners and 3 samples at tt
+     - about 500
+   * - settle
+     - 4.3 min
+     - 4
+     - 17
+   * - startup
+     - 36 s
+     - 4, and 4 for the start-up fault
+     - 5
+   * - offset
+     - 4 to 5 s
+     - 4, and 20 samples at each of 3 corners
+     - 5
+   * - cmpoffset
+     - 3.5 s
+     - 4, and 20 samples at each of 2 corners
+     - 3
+   * - ota
+     - 32 s
+     - 4
+     - 2
+   * - loop
+     - 8.5 s
+     - 4 in each configuration
+     - 1
+   * - comparator, noise, bootsw
+     - 8, 4 and 2 s
+     - 4 each
+     - 1
+   * - mdac_core configuration (DRC, LVS, extraction, loop, layout fault)
+     - 1 min
+     - 1
+     - 1
+
+The whole of .ci/run is about 540 CPU-minutes, against the 200 of the budget. The converter is the whole
+excess.
