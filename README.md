@@ -25,41 +25,39 @@ through itself, and the host's digital applies them in the reconstruction. The d
 
 ## Results
 
-Every figure below is from transistor-level schematics (xschem leaf cells, hand-written SPICE upper levels,
-estimated wire loads) in ngspice with the kit's models. None is extracted yet and there is no model yet.
-The run that made each figure is named in its row.
+The figures below come from transistor-level runs in ngspice with the kit's models: xschem leaf cells,
+hand-written SPICE upper levels, and the MDAC core (OTA, CMFB and both capacitor sets) extracted from its
+Magic layout wherever a bench instantiates it (loop, settle, offset and the converter). The noise and OTA
+rows are schematic rows. There is no behavioural model yet. Each figure names its run: "CI" is the run of
+`bash .ci/run` in a fresh clone of commit a05abda, the others are single runs of `signoff sim` or of the
+decks outside CI at the commits named in the documents they come from.
 
-Every figure below comes from one run of `bash .ci/run` in a fresh clone of commit 01e5ddf, whose
-`signoff run signoff/ansca.toml` ended SIGNOFF OPEN with only the pending rows failing. All are schematic
-figures, with every block on transistors.
+| row | figure | limit | tt | ss_hot | ss_cold | ff_cold | run |
+|---|---|---|---|---|---|---|---|
+| ota_dc_gain | OTA DC gain, dB (schematic) | >= 66 | 81.9 | | | | signoff sim, OTA layout check |
+| phase_margin | loop phase margin, deg (extracted) | >= 55 | 86.8 | 88.5 | 87.7 | 85.9 | `signoff run signoff/mdac_core.toml` |
+| cmfb_phase_margin | CMFB loop phase margin, deg (extracted) | >= 45 | 88.0 | | | | signoff sim loop, 1937fcb |
+| settling | residue error 60 ns after a 1 V step, mV, worse of reset and running state (extracted) | <= 0.5 | 0.041 | | | | signoff sim settle, 1937fcb |
+| noise (stretch) | input-referred noise, mV rms, estimate from .noise (schematic) | <= 0.5 | 0.167 | | | | signoff sim noise, 862150c |
+| bias_startup | start-up after the 100 ns ramp, from vdd at 3.0 V, us | <= 5 | 0.154 | | | | signoff sim startup, e747fc7 |
+| ota_offset (project) | OTA offset and pedestal, mean -3 sigma / +3 sigma, 20 samples, mV | +-6 | -4.48 / 4.04 | | | -4.76 / 4.12 | signoff sim offset, 9b5283b |
+| comparator_offset (project) | upper / lower comparator, worst of mean +-3 sigma, 20 samples, mV | +-60 | | | -47.4 / 37.4 | | signoff sim cmpoffset |
+| conversion_typ, conversion | endpoint-corrected DC error, nominal weights, LSB | <= 4 at tt, <= 8 | 0.90 | | | | `make converter`, 706ef8a |
+| dc_error_cal | the same after calibration from the transistor frames, LSB | <= 4 | 0.108 | | | | `make converter`, 706ef8a |
+| power | power while converting, mW | <= 6 at tt | 1.86 | | | | `make converter`, 706ef8a |
+| gain_a_phys, gain_b_phys (project) | test-mode gain against physical gain, set A / set B, % | <= 0.05 | 0.026 / 0.099 | | 0.005 / 0.069 | 0.074 / 0.117 | converter decks outside CI (doc/converter.rst) |
+| converter_cpu (project) | CPU time of the converter testbench, min | <= 20 | about 64 | | about 80 | about 80 | the same |
 
-| row | figure | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|---|
-| ota_dc_gain | OTA DC gain, dB | >= 66 | 78.6 | 77.0 | 77.8 | 78.4 |
-| (project) | OTA least incremental gain over +-Vref, dB | (>= 60, budget) | 77.1 | 70.0 | 76.3 | 77.2 |
-| phase_margin | loop phase margin, deg (extracted row, schematic figure) | >= 55 | 84.1 | 84.9 | 84.8 | 83.3 |
-| cmfb_phase_margin | CMFB loop phase margin, deg (extracted row, schematic figure) | >= 45 | 86.2 | 86.1 | 85.7 | 86.2 |
-| settling | residue error 60 ns after a 1 V step, mV (extracted row, schematic figure) | <= 0.5 | 0.043 | 0.121 | 0.054 | 0.044 |
-| noise (stretch) | input-referred noise, mV rms, estimate from .noise | <= 0.5 | 0.147 | 0.166 | 0.126 | 0.133 |
-| bias_startup | bias start-up after a 10 us supply ramp, us | <= 5 | 0 | 0 | 0 | 0 |
-| bootsw_ron | input switch on-resistance, ohm | <= 100 | 38.9 | 66.2 | 35.1 | 25.4 |
-| bootsw_vgs | boosted gate-source voltage, V | <= 3.3 | 2.91 | 2.70 | 2.68 | 3.08 |
-| comparator_delay | comparator decision, 10 mV overdrive, ns | <= 4 | 0.42 | 0.68 | 0.42 | 0.29 |
-| comparator_decisions | wrong comparator decisions | 0 | 0 | 0 | 0 | 0 |
-| conversion_typ, conversion | endpoint-corrected DC error, nominal weights, LSB | <= 4 at tt, <= 8 | 0.83 | 0.74 | 0.69 | 1.58 |
-| dc_error_cal | the same after calibration from the transistor frames, LSB | <= 4 | 0.10 | 0.08 | 0.10 | 0.15 |
-| dc_error_cal_typ | the same at tt, three mismatch samples, LSB | <= 2 | 0.063, 0.064, 0.087 | | | |
-| power | power while converting, mW | <= 6 at tt | 1.86 | (1.77) | (1.31) | (2.14) |
-| code_mismatches | output code against DAC switch code | 0 | 0 | 0 | 0 | 0 |
-| converter_cpu | CPU time of the converter testbench, min | <= 20 (budget) | 70.4 | 65.1 | 69.8 | 72.6 |
-| gain_weight_a, gain_weight_b | test-mode gain weight, model against transistors, % | <= 0.2 | not built (needs the model) | | | |
+`doc/crossings.rst` holds the shortest bench of every block at the four crossings of the specification's
+ranges, all met. The drawn core measures 167.1 x 158.2 um (26,435 um2); `doc/plots/mdac_core_layout.png`
+shows it. Each set's residue gain sits 0.24 to 0.8 % below 15/8 because of the summing-node memory of the
+shared OTA, which the datasheet describes and the calibration measures. `doc/plots/dc_error_tt.png` shows the
+DC error of the first circuit at tt with nominal and calibrated weights.
 
-The calibrated weights at tt were GA = 1.8693 and GB = 1.8691 against the nominal 15/8, so each set's
-residue gain sits 0.3 % low. Finite OTA gain accounts for only about 0.03 %, and the rest is not yet traced to its source; the calibration captures it either way.
-`doc/plots/dc_error_tt.png` shows the DC error at tt with nominal and calibrated weights.
-
-
-Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints. Among them:
+the converter testbench costs about 64 CPU-minutes a corner against its 20, so the whole CI takes about 540
+CPU-minutes against 200 and cannot finish on a 2-core machine; the physical-gain rows miss 0.05 %; the
+behavioural model, the sequencer with its flow, and the logic cells drawn from gate symbols are not built.
 
 ## Commands
 
