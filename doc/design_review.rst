@@ -59,7 +59,9 @@ marked *later* is covered by a part that is not built yet, and that part is on t
      - Now: settle bench at every corner, with a 1.000 V step from the OTA reset state into the first
        amplify phase, and a 0.957 V step inside a running conversion (r1 = -0.04 V, set B forced to +1 so
        that its DAC charge comes with the step, r2 = -1.0 V, the largest the range allows). The row takes the
-       worse; at tt the step from reset is the harder one (0.041 against 0.013 mV), so both stay.
+       worse. On the schematic core the step from reset was the harder one at tt (0.041 against 0.013 mV);
+       on the extracted core the running step is (0.035 against 0.030 mV at tt, and at every crossing).
+       Both steps stay until the four corners show the same.
    * - L1
      - Nominal weights already give 0.5 LSB DC error, so the calibration rows pass even when the
        calibration returns its start values.

@@ -37,7 +37,7 @@ decks outside CI at the commits named in the documents they come from.
 | ota_dc_gain | OTA DC gain, dB (schematic) | >= 66 | 81.9 | | | | signoff sim, OTA layout check |
 | phase_margin | loop phase margin, deg (extracted) | >= 55 | 86.8 | 88.5 | 87.7 | 85.9 | `signoff run signoff/mdac_core.toml` |
 | cmfb_phase_margin | CMFB loop phase margin, deg (extracted) | >= 45 | 88.0 | | | | signoff sim loop, 1937fcb |
-| settling | residue error 60 ns after a 1 V step, mV, worse of reset and running state (extracted) | <= 0.5 | 0.041 | | | | signoff sim settle, 1937fcb |
+| settling | residue error 60 ns after a 1 V step, mV, worse of reset and running state (extracted) | <= 0.5 | 0.035 | | | | signoff sim settle, 1937fcb |
 | noise (stretch) | input-referred noise, mV rms, estimate from .noise (schematic) | <= 0.5 | 0.167 | | | | signoff sim noise, 862150c |
 | bias_startup | start-up after the 100 ns ramp, from vdd at 3.0 V, us | <= 5 | 0.154 | | | | signoff sim startup, e747fc7 |
 | ota_offset (project) | OTA offset and pedestal, mean -3 sigma / +3 sigma, 20 samples, mV | +-6 | -4.48 / 4.04 | | | -4.76 / 4.12 | signoff sim offset, 9b5283b |
