@@ -27,26 +27,30 @@ through itself, and the host's digital applies them in the reconstruction. The d
 
 The figures below come from transistor-level runs in ngspice with the kit's models: xschem leaf cells,
 hand-written SPICE upper levels, and the MDAC core (OTA, CMFB and both capacitor sets) extracted from its
-Magic layout wherever a bench instantiates it (loop, settle, offset and the converter). The noise and OTA
-rows are schematic rows. There is no behavioural model yet. Each figure names its run: "CI" is the run of
-`bash .ci/run` in a fresh clone of commit a05abda, the others are single runs of `signoff sim` or of the
-decks outside CI at the commits named in the documents they come from.
+Magic layout wherever a bench instantiates it (loop, settle, offset and the converter). The OTA and noise
+rows are schematic rows. There is no behavioural model yet. Every figure is from the run of `bash .ci/run`
+in a fresh clone of commit a05abda, whose `signoff run signoff/ansca.toml` ended SIGNOFF OPEN with only
+pending rows failing (18 of 29 spec items passed).
 
-| row | figure | limit | tt | ss_hot | ss_cold | ff_cold | run |
-|---|---|---|---|---|---|---|---|
-| ota_dc_gain | OTA DC gain, dB (schematic) | >= 66 | 81.9 | | | | signoff sim, OTA layout check |
-| phase_margin | loop phase margin, deg (extracted) | >= 55 | 86.8 | 88.5 | 87.7 | 85.9 | `signoff run signoff/mdac_core.toml` |
-| cmfb_phase_margin | CMFB loop phase margin, deg (extracted) | >= 45 | 88.0 | | | | signoff sim loop, 1937fcb |
-| settling | residue error 60 ns after a 1 V step, mV, worse of reset and running state (extracted) | <= 0.5 | 0.035 | | | | signoff sim settle, 1937fcb |
-| noise (stretch) | input-referred noise, mV rms, estimate from .noise (schematic) | <= 0.5 | 0.167 | | | | signoff sim noise, 862150c |
-| bias_startup | start-up after the 100 ns ramp, from vdd at 3.0 V, us | <= 5 | 0.154 | | | | signoff sim startup, e747fc7 |
-| ota_offset (project) | OTA offset and pedestal, mean -3 sigma / +3 sigma, 20 samples, mV | +-6 | -4.48 / 4.04 | | | -4.76 / 4.12 | signoff sim offset, 9b5283b |
-| comparator_offset (project) | upper / lower comparator, worst of mean +-3 sigma, 20 samples, mV | +-60 | | | -47.4 / 37.4 | | signoff sim cmpoffset |
-| conversion_typ, conversion | endpoint-corrected DC error, nominal weights, LSB | <= 4 at tt, <= 8 | 0.90 | | | | `make converter`, 706ef8a |
-| dc_error_cal | the same after calibration from the transistor frames, LSB | <= 4 | 0.108 | | | | `make converter`, 706ef8a |
-| power | power while converting, mW | <= 6 at tt | 1.86 | | | | `make converter`, 706ef8a |
-| gain_a_phys, gain_b_phys (project) | test-mode gain against physical gain, set A / set B, % | <= 0.05 | 0.026 / 0.099 | | 0.005 / 0.069 | 0.074 / 0.117 | converter decks outside CI (doc/converter.rst) |
-| converter_cpu (project) | CPU time of the converter testbench, min | <= 20 | about 64 | | about 80 | about 80 | the same |
+| row | figure | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| ota_dc_gain | OTA DC gain, dB (schematic) | >= 66 | 81.9 | 80.9 | 80.7 | 81.3 |
+| phase_margin | loop phase margin, deg (extracted) | >= 55 | 86.8 | 88.5 | 87.7 | 85.9 |
+| cmfb_phase_margin | CMFB loop phase margin, deg (extracted) | >= 45 | 88.0 | 89.0 | 88.1 | 87.3 |
+| settling | residue error 60 ns after a 1 V step, worse of reset and running state, mV (extracted) | <= 0.5 | 0.035 | 0.175 | 0.162 | 0.025 |
+| noise (stretch) | input-referred noise, mV rms, estimate from .noise (schematic) | <= 0.5 | 0.167 | 0.211 | 0.148 | 0.145 |
+| bias_startup | start-up, from vdd passing 3.0 V, worse of 10 us and 100 ns ramps, us | <= 5 | 0.154 | 0.235 | 0.175 | 0.111 |
+| ota_offset (project) | OTA offset and pedestal, mean + 3 sigma of 20 samples, mV (extracted) | +-6 | 4.04 | 4.02 | | 4.12 |
+| comparator_offset (project) | upper / lower threshold, 3 sigma about the mean of 20 samples, mV | +-60 | 40.3 / 40.0 | | 38.6 / 37.4 | |
+| bootsw_ron, bootsw_vgs (project) | input switch on-resistance, ohm / boosted Vgs, V | <= 100 / <= 3.3 | 38.9 / 2.91 | 66.2 / 2.70 | 35.1 / 2.68 | 25.4 / 3.08 |
+| comparator_delay (project) | decision with 10 mV overdrive, ns | <= 4 | 0.42 | 0.68 | 0.42 | 0.29 |
+| conversion_typ, conversion | endpoint-corrected DC error, nominal weights, LSB | <= 4 at tt, <= 8 | 0.90 | 0.65 | 0.77 | 1.85 |
+| dc_error_cal | the same after calibration from the transistor frames, LSB | <= 4 | 0.105 | 0.085 | 0.077 | 0.085 |
+| dc_error_cal_typ | the same at tt, three mismatch samples, LSB | <= 2 | 0.114, 0.078, 0.087 | | | |
+| power | power while converting, mW | <= 6 at tt | 1.86 | | | |
+| code_mismatches (project) | output code against DAC switch code | 0 | 0 | 0 | 0 | 0 |
+| gain_a_phys, gain_b_phys (project) | test-mode gain against physical gain, set A / set B, % | <= 0.05 | 0.026 / 0.100 | 0.035 / 0.123 | 0.005 / 0.069 | 0.074 / 0.117 |
+| converter_cpu (project) | CPU time of the converter testbench under CI load, min | <= 20 | 99.2 | 89.8 | 97.5 | 103.9 |
 
 `doc/crossings.rst` holds the shortest bench of every block at the four crossings of the specification's
 ranges, all met. The drawn core measures 167.1 x 158.2 um (26,435 um2); `doc/plots/mdac_core_layout.png`
