@@ -436,4 +436,5 @@ from one whole ``signoff run``), and the number of runs that CI makes of it.
      - 1
 
 The whole of .ci/run is about 540 CPU-minutes, against the 200 of the budget. The converter is the whole
-excess.
+excess. In the CI run of commit a05abda, with seven converter runs sharing 8 cores, the converter printed 89.8
+to 103.9 CPU-minutes a corner and 88 for each mismatch sample, because a loaded machine slows each deck.
