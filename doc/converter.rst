@@ -435,6 +435,6 @@ from one whole ``signoff run``), and the number of runs that CI makes of it.
      - 1
      - 1
 
-The whole of .ci/run is about 540 CPU-minutes, against the 200 of the budget. The converter is the whole
+The whole of .ci/run took 705 CPU-minutes in the CI run of commit a05abda (95 minutes on 8 cores), against the 200 of the budget. The converter is the whole
 excess. In the CI run of commit a05abda, with seven converter runs sharing 8 cores, the converter printed 89.8
 to 103.9 CPU-minutes a corner and 88 for each mismatch sample, because a loaded machine slows each deck.

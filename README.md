@@ -59,8 +59,8 @@ shared OTA, which the datasheet describes and the calibration measures. `doc/plo
 DC error of the first circuit at tt with nominal and calibrated weights.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints. Among them:
-the converter testbench costs about 64 CPU-minutes a corner against its 20, so the whole CI takes about 540
-CPU-minutes against 200 and cannot finish on a 2-core machine; the physical-gain rows miss 0.05 %; the
+the converter testbench costs 90 to 104 CPU-minutes a corner under CI load against its 20, so the CI run of
+a05abda took 705 CPU-minutes (95 minutes on 8 cores) against 200 and cannot finish on a 2-core machine; the physical-gain rows miss 0.05 %; the
 behavioural model, the sequencer with its flow, and the logic cells drawn from gate symbols are not built.
 
 ## Commands
