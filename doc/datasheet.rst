@@ -128,7 +128,7 @@ summing-node memory of the shared OTA. When a set's phase ends, the loop is open
 summing nodes follow the output, so the OTA input capacitance keeps a differential voltage proportional to
 the residue just amplified, and that charge joins the next set's top-plate charge. Every amplification after
 the first therefore loses gain in proportion to the previous residue. In a block run at tt with a 0.25 V DC
-input, set A's first amplification had a gain of 1.8738 and set B's following one 1.8707, and with the
+input (schematic core, run once outside CI at commit 2e0fa21), set A's first amplification had a gain of 1.8738 and set B's following one 1.8707, and with the
 summing nodes shorted during the non-overlap (a diagnostic run only) set B's gain was 1.8744. The effect is
 linear, so the test-mode calibration measures it in GA and GB. The calibrated gains of the CI run of the
 first circuit sat 0.3 % below 15/8 at tt and 0.55 % at ff_cold, where the OTA runs furthest in the open
