@@ -43,7 +43,7 @@ Input-pair offset at short length
 
 Summing-node memory between phases
    Each set's calibrated gain came out 0.3 % below 15/8 at tt and 0.55 % below at ff_cold, of which finite OTA
-   gain explains only 0.03 %. A block run traced the rest. With a DC input of +-0.25 V, set A's first
+   gain explains only 0.03 %. A block run (schematic core, once outside CI at commit 2e0fa21) traced the rest. With a DC input of +-0.25 V, set A's first
    amplification (from reset) gave a gain of 1.8738 and set B's, which follows set A's, gave 1.8707 at tt.
    When the early phase falls, the loop opens for 4 ns and the OTA output runs 80 mV away, and the floating
    summing nodes follow it through the input pair's capacitance. The differential voltage left on the OTA
