@@ -35,6 +35,9 @@ rtrk trk_s trk 100
 rtrkb trkb_s trkb 100
 ramp amp_s amp 100
 rampb ampb_s ampb 100
+* the summing-node short opens 0.2 ns before set a's top plates close, as phasebuf's nor leads ph1
+veq eq_s 0 pwl(0 {vdd} {tamp-0.2n} {vdd} {tamp-0.2n+edge} 0)
+req eq_s eq 100
 
 * set a as in test mode: top plates on vcm while tracking, cs on vcm through its dac switch,
 * cf on the reset output and then on the amplifying output; set b samples the output throughout
@@ -42,7 +45,7 @@ xmdac vinp vinn outp outn vcm refp refn
 + trke trkeb amp ampb high 0 0 high 0 high 0 high
 + high 0 0 high high 0 high 0
 + 0 high 0 high high 0 0 high 0 high 0 high
-+ amp ampb 0 high trk trkb ibias vdd 0 mdac
++ amp ampb 0 high trk trkb eq ibias vdd 0 mdac
 xbias ibias vdd 0 bias
 
 .control

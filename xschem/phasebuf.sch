@@ -34,8 +34,9 @@ C {opin.sym} -200 -1340 0 0 {name=p27 lab=rstb}
 C {opin.sym} -200 -1380 0 0 {name=p28 lab=cmpclk}
 C {opin.sym} -200 -1420 0 0 {name=p29 lab=sel}
 C {opin.sym} -200 -1460 0 0 {name=p30 lab=selb}
-C {iopin.sym} -200 -1500 0 0 {name=p31 lab=vdd}
-C {iopin.sym} -200 -1540 0 0 {name=p32 lab=vss}
+C {opin.sym} -200 -1500 0 0 {name=p33 lab=eq}
+C {iopin.sym} -200 -1540 0 0 {name=p31 lab=vdd}
+C {iopin.sym} -200 -1580 0 0 {name=p32 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP1 w=2.5u l=0.45u model=sg13_hv_pmos spiceprefix=X m=1 ng=1}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=tmb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tmh}
@@ -609,4 +610,25 @@ C {lab_pin.sym} 2120 4650 0 1 {name=l453 lab=sel}
 C {lab_pin.sym} 2080 4680 0 0 {name=l454 lab=selb}
 C {lab_pin.sym} 2120 4710 0 1 {name=l455 lab=vss}
 C {lab_pin.sym} 2120 4680 0 1 {name=l456 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 4940 0 0 {name=MP115 w=2u l=0.45u model=sg13_hv_pmos spiceprefix=X m=1 ng=1}
+C {lab_pin.sym} 860 4910 0 1 {name=l457 lab=vdd}
+C {lab_pin.sym} 820 4940 0 0 {name=l458 lab=p1}
+C {lab_pin.sym} 860 4970 0 1 {name=l459 lab=eq_s0}
+C {lab_pin.sym} 860 4940 0 1 {name=l460 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 4940 0 0 {name=MP116 w=2u l=0.45u model=sg13_hv_pmos spiceprefix=X m=1 ng=1}
+C {lab_pin.sym} 1280 4910 0 1 {name=l461 lab=eq_s0}
+C {lab_pin.sym} 1240 4940 0 0 {name=l462 lab=p2}
+C {lab_pin.sym} 1280 4970 0 1 {name=l463 lab=eq}
+C {lab_pin.sym} 1280 4940 0 1 {name=l464 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 4940 0 0 {name=MN117 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
+C {lab_pin.sym} 1700 4910 0 1 {name=l465 lab=eq}
+C {lab_pin.sym} 1660 4940 0 0 {name=l466 lab=p1}
+C {lab_pin.sym} 1700 4970 0 1 {name=l467 lab=vss}
+C {lab_pin.sym} 1700 4940 0 1 {name=l468 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 4940 0 0 {name=MN118 w=1u l=0.45u model=sg13_hv_nmos spiceprefix=X m=1 ng=1}
+C {lab_pin.sym} 2120 4910 0 1 {name=l469 lab=eq}
+C {lab_pin.sym} 2080 4940 0 0 {name=l470 lab=p2}
+C {lab_pin.sym} 2120 4970 0 1 {name=l471 lab=vss}
+C {lab_pin.sym} 2120 4940 0 1 {name=l472 lab=vss}
+T {eq shorts the summing nodes while neither set amplifies. one stage from p2, so it opens before ph2 closes set b's top plates} 780 4850 0 0 0.16 0.16 {}
 T {devices in a grid, joined by net labels} -400 -500 0 0 0.2 0.2 {}
