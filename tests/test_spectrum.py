@@ -110,8 +110,8 @@ def test_sample_file_errors(tmp_path):
         read_samples(tmp_path / "absent.txt")
     with pytest.raises(SpectrumError, match="no samples"):
         parse_samples("# only a comment\n\n")
-    text = KNOWN.read_text().replace("0.501572567", "0.50157x2567", 1)
-    with pytest.raises(SpectrumError, match=r"line 4: '0.50157x2567' is not a number"):
+    text = KNOWN.read_text().replace("0.414072770", "0.41407x770", 1)
+    with pytest.raises(SpectrumError, match=r"line 5: '0.41407x770' is not a number"):
         parse_samples(text)
     with pytest.raises(SpectrumError, match="line 1: 'inf' is not finite"):
         parse_samples("inf\n")
