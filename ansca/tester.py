@@ -1,0 +1,114 @@
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .calibrate import KEEP, PASSES, normalize
+from .reconstruct import Weights
+
+# sequencer words: signed 32-bit, 28 fraction bits, in the order of Weights
+WORD_BITS = 32
+FRACTION_BITS = 28
+CONTROL_BITS = 16
+MAX_REPEATS = 64
+FRAME_SLOTS = 12
+HEX_WORD = re.compile(r"[0-9a-fA-F]{8}")
+
+
+class WordError(ValueError):
+    pass
+
+
+def to_word(value):
+    if not math.isfinite(value):
+        raise WordError(f"cannot load {value} into a sequencer word")
+    count = round(value * (1 << FRACTION_BITS))
+    if not -(1 << WORD_BITS - 1) <= count < 1 << WORD_BITS - 1:
+        raise WordError(f"{value} is outside the sequencer word range of +-{1 << WORD_BITS - 1 - FRACTION_BITS}")
+    return count & ((1 << WORD_BITS) - 1)
+
+
+def from_word(word):
+    if not 0 <= word < 1 << WORD_BITS:
+        raise WordError(f"{word} is not a {WORD_BITS}-bit word")
+    if word >= 1 << WORD_BITS - 1:
+        word -= 1 << WORD_BITS
+    return word / (1 << FRACTION_BITS)
+
+
+def quantized(weights):
+    """The weights as the sequencer holds them once loaded."""
+    return Weights._make(from_word(to_word(value)) for value in weights)
+
+
+def control_word(repeats, first_frame=0, test_mode=False):
+    if not 1 <= repeats <= MAX_REPEATS:
+        raise WordError(f"repeat count {repeats} is outside 1 to {MAX_REPEATS}")
+    if not 0 <= first_frame < FRAME_SLOTS:
+        raise WordError(f"first frame {first_frame} is outside 0 to {FRAME_SLOTS - 1}")
+    return (int(test_mode) << 15) | (first_frame << 8) | (repeats - 1)
+
+
+def load_bits(weights, repeats, first_frame=0, test_mode=False):
+    """Bits for sdi in shift order: each weight msb first, then the control word."""
+    bits = []
+    for value in weights:
+        word = to_word(value)
+        bits += [(word >> index) & 1 for index in reversed(range(WORD_BITS))]
+    control = control_word(repeats, first_frame, test_mode)
+    bits += [(control >> index) & 1 for index in reversed(range(CONTROL_BITS))]
+    return bits
+
+
+def parse_words(text, source="words"):
+    """Estimates of each pass, one line of six hexadecimal words as they leave sdo."""
+    passes = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        tokens = line.split("#")[0].split()
+        if not tokens:
+            continue
+        if len(tokens) != len(Weights._fields) or not all(HEX_WORD.fullmatch(token) for token in tokens):
+            raise WordError(f"{source}, line {number}: expected six 8-digit hexadecimal words, got '{line.strip()}'")
+        passes.append(Weights._make(from_word(int(token, 16)) for token in tokens))
+    if not passes:
+        raise WordError(f"{source}: no words")
+    return passes
+
+
+def next_weights(found, weights, keep=KEEP):
+    """Weights for the next pass: a damped step toward the estimates, then the gain normalization."""
+    damped = keep * np.array(weights) + (1 - keep) * np.array(found)
+    return Weights._make(float(value) for value in normalize(Weights._make(damped)))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m ansca.tester",
+        description="Coefficients from the sequencer's shifted-out words, and the weights to load for the next pass.",
+    )
+    parser.add_argument("words", help="file with one line of six hexadecimal words per pass")
+    arguments = parser.parse_args(argv)
+
+    try:
+        passes = parse_words(Path(arguments.words).read_text(), arguments.words)
+    except (OSError, WordError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    weights = Weights.nominal()
+    for index, found in enumerate(passes):
+        weights = next_weights(found, weights)
+        for name, value in zip(Weights._fields, found):
+            print(f"pass {index} {name} = {value:.9f}")
+    for name, value in zip(Weights._fields, weights):
+        print(f"next {name} = {value:.9f}")
+    if len(passes) != PASSES:
+        print(f"note: {len(passes)} passes read, the procedure runs {PASSES}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,129 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ansca.calibrate import PASSES, calibrate, estimate
+from ansca.reconstruct import Weights
+from ansca.stage import Stage
+from ansca.tester import (
+    WordError, control_word, from_word, load_bits, main, next_weights, parse_words, quantized, to_word,
+)
+
+ROOT = Path(__file__).resolve().parents[1]
+NOMINAL_WORDS = "0ed70a3d f128f5c3 0ed70a3d f128f5c3 1e000000 1e000000"
+
+
+def test_known_words():
+    assert to_word(15 / 8) == 0x1E000000
+    assert to_word(1.0) == 0x10000000
+    assert to_word(-1.0) == 0xF0000000
+    assert to_word(-0.5) == 0xF8000000
+    assert to_word(2 ** -28) == 1
+    assert to_word(-(2 ** -28)) == 0xFFFFFFFF
+    assert from_word(0x1E000000) == 15 / 8
+    assert from_word(0xF0000000) == -1.0
+    assert from_word(0x7FFFFFFF) == pytest.approx(8.0, abs=1e-8)
+    assert from_word(0x80000000) == -8.0
+
+
+def test_nominal_weights_as_loaded():
+    assert " ".join(f"{to_word(value):08x}" for value in Weights.nominal()) == NOMINAL_WORDS
+    assert parse_words(NOMINAL_WORDS)[0] == pytest.approx(Weights.nominal(), abs=2 ** -29)
+
+
+def test_round_trip_keeps_sign_and_scale():
+    for value in (0.9275, -0.9275, 1.8712, 0.003, -7.99):
+        assert from_word(to_word(value)) == pytest.approx(value, abs=2 ** -29)
+    assert from_word(to_word(0.9275)) != pytest.approx(2 * 0.9275, rel=0.1)
+    assert from_word(to_word(-0.9275)) < 0
+
+
+def test_words_out_of_range_fail():
+    for value in (8.0, -8.1, float("nan"), float("inf")):
+        with pytest.raises(WordError):
+            to_word(value)
+    for word in (-1, 1 << 32):
+        with pytest.raises(WordError):
+            from_word(word)
+
+
+def test_control_word():
+    assert control_word(1) == 0x0000
+    assert control_word(64) == 0x003F
+    assert control_word(5, first_frame=9, test_mode=True) == 0x8904
+    for repeats, first in ((0, 0), (65, 0), (1, 12), (1, -1)):
+        with pytest.raises(WordError):
+            control_word(repeats, first_frame=first)
+
+
+def test_load_bits_order():
+    weights = Weights(1.0, -1.0, 0.5, -0.5, 1.875, 1.75)
+    bits = load_bits(weights, repeats=3)
+    assert len(bits) == 6 * 32 + 16
+    words = [int("".join(map(str, bits[32 * index:32 * index + 32])), 2) for index in range(6)]
+    assert words == [0x10000000, 0xF0000000, 0x08000000, 0xF8000000, 0x1E000000, 0x1C000000]
+    assert bits[-16:] == [0] * 14 + [1, 0]
+
+
+def test_parse_words_order_and_passes():
+    text = "# two passes\n" + NOMINAL_WORDS + "\n10000000 f0000000 08000000 f8000000 1e000000 1c000000\n"
+    passes = parse_words(text)
+    assert len(passes) == 2
+    assert passes[1] == Weights(1.0, -1.0, 0.5, -0.5, 1.875, 1.75)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "# nothing\n",
+    "0ed70a3d f128f5c3 0ed70a3d f128f5c3 1e000000",
+    "0ed70a3d f128f5c3 0ed70a3d f128f5c3 1e000000 1e000000 1e000000",
+    "0ed70a3d f128f5c3 0ed70a3d f128f5c3 1e000000 1e00000g",
+    "0ed70a3d f128f5c3 0ed70a3d f128f5c3 1e000000 01e000000",
+    "0ed70a3d,f128f5c3,0ed70a3d,f128f5c3,1e000000,1e000000",
+])
+def test_garbled_words_fail(text):
+    with pytest.raises(WordError):
+        parse_words(text)
+
+
+def test_tester_passes_reproduce_calibrate():
+    weights_true = Weights(0.9312, -0.9198, 0.9251, -0.9302, 1.8691, 1.8702)
+    frames = Stage(weights_true, offset_a=0.002, offset_b=-0.001).record().frames
+    weights = Weights.nominal()
+    for _ in range(PASSES):
+        weights = next_weights(estimate(frames, weights), weights)
+    assert np.array(weights) == pytest.approx(np.array(calibrate(frames)), abs=1e-12)
+
+
+def test_quantized_weights_stay_within_half_a_step():
+    weights = Weights(0.9312, -0.9198, 0.9251, -0.9302, 1.8691, 1.8702)
+    assert np.abs(np.array(quantized(weights)) - np.array(weights)).max() <= 2 ** -29
+
+
+def test_command_prints_coefficients(tmp_path, capsys):
+    words = tmp_path / "words.txt"
+    words.write_text(NOMINAL_WORDS + "\n")
+    assert main([str(words)]) == 0
+    printed = capsys.readouterr().out
+    assert "pass 0 ga = 1.875000000" in printed
+    assert "pass 0 dda_dn = -0.927499998" in printed
+    assert "next gb = " in printed
+
+
+def test_command_fails_on_garbled_file(tmp_path, capsys):
+    words = tmp_path / "words.txt"
+    words.write_text("not a word\n")
+    assert main([str(words)]) == 1
+    assert main([str(tmp_path / "missing.txt")]) == 1
+
+
+def test_committed_cases_match_their_generator(tmp_path):
+    generator = ROOT / "tests" / "cases" / "sequencer_cases.py"
+    subprocess.run([sys.executable, str(generator), "--out", str(tmp_path)], check=True)
+    written = sorted(path.name for path in tmp_path.glob("sequencer_*.txt"))
+    assert written
+    for name in written:
+        assert (tmp_path / name).read_text() == (ROOT / "tests" / "cases" / name).read_text(), name
