@@ -123,16 +123,23 @@ nominal start, which endpoint-corrected figures do not see.
 Residue gain
 ------------
 
-Each set's gain is 15/8 less the finite-gain share 1/(A beta), about 0.03 %, and less a share from the
-summing-node memory of the shared OTA. When a set's phase ends, the loop is open for 4 ns and the floating
-summing nodes follow the output, so the OTA input capacitance keeps a differential voltage proportional to
-the residue just amplified, and that charge joins the next set's top-plate charge. Every amplification after
-the first therefore loses gain in proportion to the previous residue. In a block run at tt with a 0.25 V DC
-input (schematic core, run once outside CI at commit 2e0fa21), set A's first amplification had a gain of 1.8738 and set B's following one 1.8707, and with the
-summing nodes shorted during the non-overlap (a diagnostic run only) set B's gain was 1.8744. The effect is
-linear, so the test-mode calibration measures it in GA and GB. The calibrated gains of the CI run of the
-first circuit sat 0.3 % below 15/8 at tt and 0.55 % at ff_cold, where the OTA runs furthest in the open
-interval.
+Each set's gain is 15/8 less the finite-gain share 1/(A beta), about 0.03 %. While neither set amplifies, an
+NMOS switch (eq, 2/0.45 um, driven by a NOR of p1 and p2) shorts the two summing nodes. Without it the
+floating summing nodes followed the output in the 4 ns non-overlap, and the OTA input capacitance carried a
+charge proportional to the last residue into the next set's amplification. That memory cost set A 0.37 % and
+set B 0.24 % of gain at tt and was not alike in the two sets, which the calibration cannot separate. With the
+short, the physical gains of the gain decks are 1.8745 (A) and 1.8737 (B) at tt and 1.8746 and 1.8737 at
+ff_cold on the extracted core (runs outside CI at commit 1359862). The remaining difference of 0.04 to 0.05 %
+comes from the sets' different switches (set A carries the input switches), and the calibration shares it
+evenly.
+
+The short also removes the offset that the OTA input capacitance used to store between amplifications, so a
+zero-input residue carries 2.4 times the OTA offset and pedestal, against about 1.9 times before. Review case
+R1 bounds that offset at 6 mV (3 sigma). In the behavioural model (``python3 -m ansca.model
+tests/cases/model_typical.toml``, typed-in typical parameters, not block runs) the zba_dn frame's residue
+leaves the range from which the following decisions converge once the offset passes about 6.1 mV, and the
+calibrated SFDR falls from 86 dB at 6 mV to 65 dB at 7 mV. The offset bench gives 5.86 mV at tt and 6.45 mV
+at ss_hot (20 samples each, runs outside CI at commit 1359862).
 
 Layout
 ------

@@ -117,8 +117,10 @@ marked *later* is covered by a part that is not built yet, and that part is on t
        mismatch alone.
      - Now: project row ``ota_offset`` (offset bench: set A's zero-input residue over 2.4, 20 fixed-seed
        samples at tt, ss_hot and ff_cold). On the extracted core at tt, mean minus and plus 3 sigma came to
-       -4.48 and +4.04 mV.
-       Later: the model at both offset limits.
+       -4.48 and +4.04 mV before the summing-node short, and -5.86 and +5.26 mV with it (-6.45 mV at ss_hot,
+       pending), because the short removes the offset that the OTA input capacitance stored (design
+       failures, summing-node short and the OTA offset). The model code runs the calibration frames at both
+       offset limits (``ansca/model.py``); its corner parameters from block runs are not built yet.
    * - R2
      - A 10-bit output word covers only -1 V to +1 V, so the untrimmed offset clips the top codes of a
        full-scale tone.
@@ -167,10 +169,11 @@ marked *later* is covered by a part that is not built yet, and that part is on t
        explained only 0.03 %.
      - serious
      - Traced to summing-node memory: the differential voltage left on the OTA input capacitance during
-       the non-overlap joins the next set's charge (design failures, summing-node memory). The calibration
-       measures it; the model must include it.
+       the non-overlap joins the next set's charge (design failures, summing-node memory). An NMOS switch
+       driven by a NOR of p1 and p2 now shorts the summing nodes while neither set amplifies.
      - Block run of set A's first and set B's following amplification (1.8738 against 1.8707 at tt, 1.8744
-       with the summing nodes shorted in the non-overlap). Project rows gain_a_phys_pct and gain_b_phys_pct.
+       with the summing nodes shorted in the non-overlap). With the short, the gain decks give 1.8745 and
+       1.8737 at tt. Rows gain_a_phys and gain_b_phys.
    * - V5
      - The loop and noise benches joined the capacitor sets straight to the OTA, without the switches in
        the feedback path.

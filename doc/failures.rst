@@ -50,8 +50,23 @@ Summing-node memory between phases
    input capacitance (about 2.5 mV for a 0.47 V residue) joins the next set's top-plate charge, so every
    amplification after the first loses a share of gain proportional to the previous residue. In a diagnostic
    run with an ideal switch shorting sump to sumn during the non-overlap, set B's gain rose to 1.8744, which is
-   finite gain alone. The error is linear, so the test-mode calibration measures it in GA and GB; the circuit
-   keeps it, and the gains that the model predicts must include it.
+   finite gain alone. The error is linear, so the test-mode calibration measures it in GA and GB, but it is
+   not alike in the two sets (see the calibrated split below). An NMOS switch of 2/0.45 um (eq) now shorts
+   the summing nodes while neither set amplifies, driven by a NOR of p1 and p2 in phasebuf that leads ph2 by
+   one gate, so the short is open before set B's top plates close. At ss_cold the summing-node difference
+   decays with a time constant of about 0.4 ns and is below 5 uV when the next phase rises. In the gain decks
+   on the extracted core the physical gains moved from 1.8681/1.8704 (A/B) to 1.8745/1.8737 at tt and from
+   1.8606/1.8646 to 1.8746/1.8737 at ff_cold (runs outside CI at commit 1359862).
+
+Summing-node short and the OTA offset
+   With the summing nodes left floating, the OTA input capacitance kept the offset from the previous
+   amplification and cancelled part of it in the next one, so the zero-input residue carried about 1.9 times
+   the OTA offset. The short removes that storage along with the memory, and the residue now carries the full
+   2.4 times. The offset bench, which divides the residue by 2.4, read 4.49 mV at 3 sigma at tt without the
+   short and 5.86 mV with it (20 samples each, extracted core), and 6.45 mV at ss_hot, over the 6 mV of review
+   case R1. The short was kept, because the gain rows of the specification need it. By the kit's threshold
+   matching the input pair accounts for about 0.9 mV of the 1.85 mV sigma, so a lower offset needs larger
+   current sources and sinks in the folded cascode, which means a new OTA layout.
 
 Noise bench
    The 1 Gohm DC paths of the noise bench added about 44 uV of noise. They are marked noiseless.
@@ -172,4 +187,6 @@ Calibrated split of the gain between the sets
 
 KLU
    KLU made a DC deck 1.5 times faster, but it stopped the operating point of the settle testbench with a
-   singular matrix. The default solver is used everywhere.
+   singular matrix. The settle and other block testbenches keep the default solver. The converter decks use
+   KLU, which cut the factor time of a DC deck at tt from 27 to 12 s and its analysis time from 192 to 157 s
+   with the same pins to 3e-11 V (run outside CI at commit c8175f4).
