@@ -105,47 +105,52 @@ not closed at a reading, which would mean that a forced code did not arrive.
      - gain_b_phys_pct
      - GA from the input
    * - tt
-     - 1.86855
-     - 1.86808
-     - 0.026
-     - 1.86856
-     - 1.87042
-     - 0.099
-     - 1.87167
-   * - ss_cold
-     - 1.86980
-     - 1.86989
-     - 0.005
-     - 1.86993
-     - 1.87123
-     - 0.069
-     - 1.87175
+     - 1.87402
+     - 1.87454
+     - 0.028
+     - 1.87401
+     - 1.87372
+     - 0.015
+     - 1.87168
+   * - ss_hot
+     - 1.87385
+     - 1.87425
+     - 0.021
+     - 1.87387
+     - 1.87367
+     - 0.011
+     - 1.87179
    * - ff_cold
-     - 1.86202
-     - 1.86063
-     - 0.074
-     - 1.86240
-     - 1.86458
-     - 0.117
-     - 1.87137
+     - 1.87402
+     - 1.87461
+     - 0.031
+     - 1.87403
+     - 1.87366
+     - 0.020
+     - 1.87138
 
-The gains sit below 15/8 in the circuit itself, not only in the calibration. At tt set A loses 0.37 % and
-set B 0.24 %, against 0.18 % from the input to r1, where finite OTA gain alone acts. The calibration finds
-nearly the same product GA GB, but it splits it evenly between the sets, because it sets (GA - 1)/(GB - 1)
-to the ratio of the DAC spans, and the spans of the two sets are equal to 0.003 %. The summing-node memory
-costs set A 0.07 to 0.21 % more gain than set B, so that premise does not hold for it, and the test-mode
-gains miss the physical ones by up to 0.12 %. The gains above were run at trtol 7.
+The rows were run outside CI at commit 1359862, on the extracted core. The summing nodes are shorted while
+neither set amplifies, so each set's gain is taken without memory of the previous residue. Before the short,
+set A lost 0.37 % and set B 0.24 % of gain at tt, and the test-mode gains missed the physical ones by up to
+0.12 %, because the calibration sets (GA - 1)/(GB - 1) to the ratio of the DAC spans and so shares any
+difference between the sets evenly. The remaining difference of 0.04 to 0.05 % between the physical gains
+comes from the sets' switches (only set A carries the input switches), and the calibration's even split
+leaves each set within 0.031 % of its physical gain. The gain from the input to r1, 0.15 % lower, is printed
+for information only.
 
 Simulator settings
 ------------------
 
-The decks use gear integration with reltol = 3e-4 and the default trtol (7), and the 2 ns print step is also
-the largest time step. rshunt = 1e12 puts 1 Tohm from every node to ground, which lets the operating point
-converge at ss_cold and ff_cold.
+The decks use gear integration with reltol = 3e-4 and the default trtol (7) and the KLU solver, and the 2 ns
+print step is also the largest time step. rshunt = 1e12 puts 1 Tohm from every node to ground, which lets the
+operating point converge at ss_cold and ff_cold.
 
-Each deck spends its time in about 580 PSP devices (153 of them in the extracted MDAC core, 178 in decode
-and 114 in phasebuf), evaluated 4 to 5 times per time point, and about 150 time points fall in the few
-nanoseconds around the edges of every half-period. The following were tried on single decks at tt, first
+Each deck spends its time in 585 PSP devices (153 of them in the extracted MDAC core, 178 in decode and 119
+in phasebuf), evaluated 3.7 times per time point on average. Deck dc3 at tt (run outside CI at commit
+c8175f4, idle machine) had 4,270 accepted and 1,490 rejected time points in 1.23 us, about 290 accepted
+points a half-period, of which about 250 fall in the 11 ns from the early phase's fall to 5 ns after the
+next phase's rise: the comparators regenerate, the registers load, and the top-plate, DAC and feedback
+switches move there. The other 72 ns of a half-period take about 40 points at the 2 ns step. The following were tried on single decks at tt, first
 on the schematic core. Iteration counts are given because the CPU seconds of one deck varied by up to 50 %
 with the load of the machine.
 
@@ -175,8 +180,12 @@ with the load of the machine.
      - 10 % fewer time points with trapezoidal integration, none with gear
      - no
    * - KLU, vntol 1e-4, itl4 20, bypass
-     - no change of more than 2 %
+     - no change of more than 2 % on a loaded machine
      - no
+   * - KLU alone, idle machine, extracted core
+     - dc3 in 157 CPU-s against 192 with the same iterations, the matrix factor time from 27 to 12 s, the
+       pins within 3e-11 V
+     - yes
    * - abstol 1e-9, abstol 1e-7, xmu 0.4, smooth phase edges
      - 9 % fewer iterations with codes moved, or "timestep too small"
      - no
@@ -370,19 +379,31 @@ list (converter_accuracy).
 CPU time
 --------
 
-The CPU times below were measured at trtol 7. At tt the 22 decks took 64.1 CPU-minutes: 16.2 for the seven
-DC decks, 37.9 for the twelve frames, 8.3 for the power deck and 1.7 for the two gain decks. The runs shared the machine with other jobs (a load of 4 to 7
-on 8 cores), which alone changed the CPU time of one deck by up to 50 %. The decks run at every corner took
-24 % longer at ff_cold and 27 % longer at ss_cold than at tt, which puts those corners near 80 CPU-minutes.
-trtol 4 took 20 to 35 % more CPU time than trtol 7 on the four ss_cold decks above, so a corner would take
-about 80 CPU-minutes at tt and 100 at the cold corners. ss_hot was not run outside CI.
+Three attempts at the CPU time are recorded. The first circuit took 65 to 73 CPU-minutes a corner in CI with
+gear at reltol 1e-4 and trtol 20. The second attempt took gear at reltol 3e-4 with the default trtol, 20 ns
+of settling before the first conversion, frames that end 2 ns after their last reading, dc5 from the power
+deck and a decode of 178 devices, and the corner took 64.1 CPU-minutes at tt on the extracted core (16.2 for
+the seven DC decks, 37.9 for the twelve frames, 8.3 for the power deck and 1.7 for the gain decks) and near
+80 at the cold corners. The third attempt added KLU, which cut a DC deck by 18 % on an idle machine, and
+starts the power deck first, which shortens the wall time of a corner but not its CPU time. With the
+summing-node short, whole corners took 72.8 (tt), 65.4 (ss_hot) and 75.8 (ff_cold) CPU-minutes (runs outside
+CI at commit 1359862, sharing 8 cores with other simulations at a load of 10 to 13). The load alone changes
+the CPU time of one deck by up to 50 %, so these figures are not comparable with the idle-machine ones to
+better than that.
 
-This is slower than the 65 to 73 CPU-minutes of the first circuit. The settings that halve the iterations
-move values by up to 0.26 LSB, so the accuracy check takes back what the settings gave. The leaner decode and
-the shorter decks save about 10 %, and the extracted MDAC core adds 88 PSP devices (153 against the 65 of the
-OTA schematic) and 349 parasitic capacitors. The
-architecture's budget of 20 CPU-minutes a corner (15 before the sequencer's co-simulation) is not met, and
-the row converter_cpu stays on the pending list.
+Run time
+--------
+
+The architecture's 20 CPU-minutes a corner (15 before the sequencer's co-simulation and the model's gain
+prediction) are out of reach for this testbench in ngspice. A corner simulates about 36 us, or 430
+half-periods: 8.6 us in seven DC decks, 20.8 us in the twelve frames, 4.0 us in the power deck and 2.2 us in
+the gain decks, none of which can be shortened without fewer decisions than the specification names. Deck
+dc3 took 157 CPU-seconds for 14.7 half-periods on an idle machine, about 10.7 s a half-period, so the
+corner needs about 77 CPU-minutes at that rate. 15 minutes would need 2.1 s a half-period, which is about 60
+time points at the present 585 devices or about 120 at half the devices, against about 400 accepted and
+rejected points now. Halving the devices would need a decode and phasebuf of half their size and an
+extracted core without dummies and split fingers, and the edge points are set by the reltol that the
+accuracy check needs. The row converter_cpu stays on the pending list with its three attempts.
 
 CPU ledger
 ----------
@@ -399,9 +420,13 @@ from one whole ``signoff run``), and the number of runs that CI makes of it.
      - runs in CI
      - CPU in CI, min
    * - converter
-     - about 64 min at tt, 80 at the cold corners
+     - 65 to 76 min on a loaded machine
      - 4 corners and 3 samples at tt
      - about 500
+   * - sequencer (Verilator bench, Icarus reset test)
+     - 0.5 min
+     - 1, and 1 for the frame-order fault
+     - 1
    * - settle
      - 4.3 min
      - 4
