@@ -182,8 +182,9 @@ Calibrated split of the gain between the sets
    The summing-node memory costs set A 0.07 to 0.21 % more gain than set B, because the transitions from B to
    A and from A to B are not alike. The calibration sets (GA - 1)/(GB - 1) to the ratio of the DAC spans,
    which are equal to 0.003 %, so it shares the loss evenly, and the test-mode gains miss the physical ones
-   by up to 0.12 % (0.10 % for set B at tt). The linearity does not see the split. The rows gain_a_phys and
-   gain_b_phys are on the pending list with these figures.
+   by up to 0.12 % (0.10 % for set B at tt). The linearity does not see the split. With the summing-node
+   short the sets differ by 0.04 to 0.05 % and the test-mode gains lie within 0.031 % of the physical ones at
+   tt, ss_hot and ff_cold (converter runs outside CI at commit 1359862).
 
 KLU
    KLU made a DC deck 1.5 times faster, but it stopped the operating point of the settle testbench with a
