@@ -191,3 +191,35 @@ KLU
    singular matrix. The settle and other block testbenches keep the default solver. The converter decks use
    KLU, which cut the factor time of a DC deck at tt from 27 to 12 s and its analysis time from 192 to 157 s
    with the same pins to 3e-11 V (run outside CI at commit c8175f4).
+
+Model
+-----
+
+Offset fed to the model
+   A first model bench fed the model one OTA offset of mean plus 3 sigma (-6.55 mV at tt), and the calibrated
+   SFDR came out at 65.0 dB, below the raw 73.6 dB, because the calibration frames fail beyond about 6 mV.
+   The model now takes the nominal offset, and the cases of review case R1 run it at plus and minus 6 mV.
+
+Error check on the bench's own measures
+   The model bench's check for ngspice errors matched lines that start with "error" and so tripped on its own
+   measure names. It now matches "error:" only, and the measures were renamed.
+
+Slew rate window
+   The slew rate was first taken over 30 to 70 % of the step, which includes linear settling, and gave 69.7
+   instead of 81.4 V/us at tt. It is taken over 10 to 40 %, past the switching kick.
+
+Sequencer
+---------
+
+Last decision of a frame
+   The first sum over positions read the last position's count on the same clock edge that adds its final
+   decision (d19 of the frames that start at d3), so that decision would have been dropped. A sweep state now
+   reads each count one clock later. This was found by reading the RTL before the first simulation.
+
+Queue kept between task calls
+   Verilator 5.032 kept the automatic queue of a testbench task from one call to the next, so the frame-order
+   check grew every pass and failed. Verilator 5.046 was correct. The task now clears the queue first.
+
+Missing case file
+   A missing case file first ended the testbench with failures = 1 and exit 0. It now stops with $fatal, so
+   the bench command exits non-zero.
