@@ -141,6 +141,65 @@ leaves the range from which the following decisions converge once the offset pas
 calibrated SFDR falls from 86 dB at 6 mV to 65 dB at 7 mV. The offset bench gives 5.86 mV at tt and 6.45 mV
 at ss_hot (20 samples each, runs outside CI at commit 1359862).
 
+Model figures
+-------------
+
+The long records (a full-scale tone near Nyquist, a sine histogram, ten capacitor and comparator seeds) are
+carried by the behavioural model (``ansca/model.py``), whose parameters come from block runs at the corner it
+reports (``benches/model/run.py``). The OTA's residue is swept in closed loop at the amplify feedback factor
+with its real load, which gives the virtual-ground error against the output. DAC steps of 0.93 V and 52 mV on
+the drawn MDAC give the slew rate and the linear time constant. The amplify-phase .noise run gives the OTA's
+sampled noise as an estimate. A nominal run of the offset bench gives the OTA offset with pedestal, and eight
+fixed-seed samples of the offset and comparator benches give the mismatch sigmas. The unit capacitor's
+matching is the kit's coefficient, and the summing-node capacitance is the drawn wiring plus the input pair's
+gate capacitance. The model converts with nominal and with calibrated weights (ten damped passes on its own
+test-mode frames) and reports the worst seed. The figures below are model figures, from ``signoff sim
+signoff/ansca.toml model`` at each corner outside CI on the circuit of commit 80be756.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - SFDR, calibrated / raw, dB
+     - 83.0 / 73.6
+     - 85.8 / 72.9
+     - 83.8 / 73.9
+     - 85.9 / 74.0
+   * - SNDR, calibrated / raw, dB
+     - 61.4 / 60.9
+     - 61.0 / 60.6
+     - 61.5 / 61.0
+     - 61.5 / 61.0
+   * - INL, calibrated / raw, LSB
+     - 0.16 / 0.43
+     - 0.18 / 0.44
+     - 0.19 / 0.45
+     - 0.18 / 0.44
+   * - DNL, calibrated / raw, LSB
+     - 0.22 / 0.41
+     - 0.24 / 0.41
+     - 0.20 / 0.42
+     - 0.23 / 0.39
+   * - calibrated SFDR at +6 / -6 mV of OTA offset, dB
+     - 75.3 / 75.9
+     - 80.0 / 80.6
+     - 75.5 / 75.6
+     - 72.0 / 72.3
+   * - largest output word, LSB
+     - 529
+     - 526
+     - 528
+     - 533
+
+The calibrated SFDR holds above 68 dB only while the OTA offset with pedestal stays within about 6 mV. With
+the tt parameters it falls to 69.9 dB at -6.2 mV and 64.9 dB at 6.55 mV, and the eight-sample 3 sigma of the
+model bench is 6.1 to 7.4 mV at the four corners, so the offset is the converter's yield limit (review case
+R1, on the pending list).
+
 Layout
 ------
 
