@@ -2,7 +2,7 @@ CELLS := bootsw ota capset setsw phasebuf comparator ladder decode bias
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists test signoff converter crossings compare-schematics clean
+.PHONY: all netlists test signoff converter model sequencer crossings compare-schematics clean
 all: netlists
 
 netlists: $(CELLS:%=build/xschem/%.spice)
@@ -33,6 +33,14 @@ converter: netlists
 	@test -s $(CONVERTER_RUN)/record.txt || { cat build/converter.log; echo "no decision record"; exit 1; }
 	cat $(CONVERTER_RUN)/record.txt
 	grep -E '^converter tt:|^row ' build/converter.log
+
+# the model at typical: its block runs, then the model's figures
+model: netlists layout
+	signoff sim signoff/ansca.toml model --corner tt --samples 0
+
+# the sequencer's Verilator testbench and Icarus reset test
+sequencer:
+	$(PYTHON) benches/sequencer/run.py
 
 crossings: netlists
 	$(PYTHON) tools/crossings.py
