@@ -207,15 +207,16 @@ with the load of the machine.
 Accuracy
 --------
 
-The settings were checked against gear at reltol 1e-5 with the default trtol on two DC decks and two frames
-at tt, ss_cold and ff_cold, with the same decks and netlists (decks written by the testbench and run by hand
-with ngspice, three at a time). The value is x of a DC deck, and the residue after the forced codes of a
-frame (r1 of a_up, r2 of gb_dn), both reconstructed with nominal weights, and the difference is in LSB of
+The settings were checked against gear at reltol 1e-5 with the default trtol and KLU on two DC decks and two
+frames at tt, ss_cold and ff_cold, with the same decks and netlists, once with the extracted MDAC core and
+once with its schematic (the OTA and capset schematics in place of the extraction). The decks were written by
+the testbench's own deck generator and run with ngspice outside CI on the circuit of commit 1359862, six at a time on a
+shared machine. The value is x of a DC deck, and the residue after the forced codes of a frame (r1 of a_up,
+r2 of gb_dn), both reconstructed with nominal weights from the decisions, and the difference is in LSB of
 2 V/1024. "to dN" means that the codes agree up to dN. A DC deck whose codes differ only in d12 differs by
 about 0.13 LSB, because d12 carries that weight.
 
-The first table is at trtol 7, the setting that the testbench uses. Every value but gb_dn and dc7 at ss_cold
-lies within 0.035 LSB of its reference, so the accuracy check misses its 0.05 LSB at ss_cold.
+Extracted core, reltol 3e-4, default trtol (the testbench's settings):
 
 .. list-table::
    :header-rows: 1
@@ -230,102 +231,102 @@ lies within 0.035 LSB of its reference, so the accuracy check misses its 0.05 LS
      - reference CPU s
    * - dc0
      - tt
-     - to d9
-     - -979.073
-     - -979.011
-     - -0.031
-     - 132
-     - 408
+     - yes
+     - -989.941
+     - -989.941
+     - +0.000
+     - 337
+     - 702
    * - dc7
      - tt
      - yes
-     - 958.963
-     - 958.963
+     - 969.892
+     - 969.892
      - +0.000
-     - 128
-     - 487
+     - 320
+     - 666
    * - a_up
      - tt
-     - to d12
-     - -922.786
-     - -922.833
-     - +0.024
-     - 176
-     - 609
-   * - gb_dn
-     - tt
-     - to d12
-     - 800.233
-     - 800.287
-     - -0.027
-     - 185
-     - 630
-   * - dc0
-     - ss_cold
-     - yes
-     - -981.720
-     - -981.720
-     - +0.000
-     - 182
-     - 562
-   * - dc7
-     - ss_cold
-     - to d11
-     - 961.467
-     - 961.729
-     - -0.134
-     - 165
-     - 611
-   * - a_up
-     - ss_cold
-     - to d12
-     - -923.614
-     - -923.591
-     - -0.011
-     - 217
-     - 714
-   * - gb_dn
-     - ss_cold
      - to d14
-     - 802.436
-     - 802.611
-     - -0.089
-     - 257
-     - 747
+     - -926.985
+     - -927.002
+     - +0.008
+     - 222
+     - 1103
+   * - gb_dn
+     - tt
+     - yes
+     - 809.442
+     - 809.442
+     - +0.000
+     - 199
+     - 1094
+   * - dc0
+     - ss_cold
+     - yes
+     - -989.511
+     - -989.511
+     - +0.000
+     - 212
+     - 660
+   * - dc7
+     - ss_cold
+     - yes
+     - 969.892
+     - 969.892
+     - +0.000
+     - 144
+     - 575
+   * - a_up
+     - ss_cold
+     - yes
+     - -926.509
+     - -926.509
+     - +0.000
+     - 222
+     - 886
+   * - gb_dn
+     - ss_cold
+     - yes
+     - 809.959
+     - 809.959
+     - +0.000
+     - 220
+     - 849
    * - dc0
      - ff_cold
      - yes
-     - -974.237
-     - -974.237
+     - -990.432
+     - -990.432
      - +0.000
-     - 166
-     - 541
+     - 176
+     - 572
    * - dc7
      - ff_cold
-     - to d10
-     - 953.959
-     - 953.927
-     - +0.017
-     - 138
-     - 561
+     - yes
+     - 969.663
+     - 969.663
+     - +0.000
+     - 181
+     - 557
    * - a_up
      - ff_cold
-     - to d13
-     - -917.706
-     - -917.774
-     - +0.035
-     - 249
-     - 764
+     - yes
+     - -927.476
+     - -927.476
+     - +0.000
+     - 236
+     - 788
    * - gb_dn
      - ff_cold
-     - to d11
-     - 789.130
-     - 789.152
-     - -0.011
-     - 252
-     - 816
+     - to d16
+     - 808.548
+     - 808.530
+     - +0.009
+     - 248
+     - 842
 
-At trtol 4 the four decks at ss_cold were run again, and all four lie within 0.03 LSB.
+Schematic core, the same settings:
 
 .. list-table::
    :header-rows: 1
@@ -339,42 +340,109 @@ At trtol 4 the four decks at ss_cold were run again, and all four lie within 0.0
      - CPU s
      - reference CPU s
    * - dc0
+     - tt
+     - yes
+     - -990.579
+     - -990.579
+     - +0.000
+     - 174
+     - 556
+   * - dc7
+     - tt
+     - yes
+     - 970.482
+     - 970.482
+     - +0.000
+     - 140
+     - 559
+   * - a_up
+     - tt
+     - yes
+     - -926.839
+     - -926.839
+     - +0.000
+     - 236
+     - 768
+   * - gb_dn
+     - tt
+     - to d16
+     - 810.301
+     - 810.304
+     - -0.001
+     - 188
+     - 736
+   * - dc0
      - ss_cold
      - yes
-     - -981.720
-     - -981.720
+     - -990.002
+     - -990.002
      - +0.000
-     - 219
-     - 562
+     - 177
+     - 501
    * - dc7
      - ss_cold
-     - yes
-     - 961.729
-     - 961.729
-     - +0.000
-     - 221
-     - 611
+     - to d11
+     - 970.168
+     - 969.906
+     - +0.134
+     - 159
+     - 491
    * - a_up
      - ss_cold
      - to d12
-     - -923.614
-     - -923.591
-     - -0.011
-     - 286
-     - 714
+     - -926.604
+     - -926.587
+     - -0.009
+     - 207
+     - 653
    * - gb_dn
      - ss_cold
-     - to d15
-     - 802.555
-     - 802.611
-     - -0.029
-     - 342
-     - 747
+     - to d12
+     - 809.904
+     - 809.851
+     - +0.027
+     - 186
+     - 729
+   * - dc0
+     - ff_cold
+     - yes
+     - -990.808
+     - -990.808
+     - +0.000
+     - 167
+     - 497
+   * - dc7
+     - ff_cold
+     - yes
+     - 970.744
+     - 970.744
+     - +0.000
+     - 162
+     - 480
+   * - a_up
+     - ff_cold
+     - to d9
+     - -926.963
+     - -926.939
+     - -0.013
+     - 214
+     - 662
+   * - gb_dn
+     - ff_cold
+     - to d9
+     - 810.535
+     - 810.510
+     - +0.013
+     - 210
+     - 655
 
-The tt and ff_cold decks were not run again at trtol 4. trtol 4 costs 20 to 35 % more CPU time a deck,
-which would take the CI run of seven converter corners and samples to about 95 minutes of its 120 on 8
-cores, so the testbench keeps trtol 7 while its CPU time is over budget. The miss at ss_cold is on the pending
-list (converter_accuracy).
+On the extracted core, which the testbench simulates, every value lies within 0.009 LSB of its reference.
+The codes of a_up at tt and gb_dn at ff_cold part after d14 and d16, where a decision weighs less than
+0.01 LSB. On the schematic core every value but one lies within 0.027 LSB. The exception is dc7 at
+ss_cold, whose last decision d12 comes out differently, which moves x by the 0.13 LSB that d12 weighs, so the
+schematic-core table misses the check there (pending as converter_accuracy). Before the summing-node short,
+the same settings missed on the extracted core at ss_cold (gb_dn by 0.089 LSB and dc7 by its last
+decision), and trtol 4 met the check there at 20 to 35 % more CPU time.
 
 CPU time
 --------
