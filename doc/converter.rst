@@ -65,6 +65,13 @@ Figures
      - residue gains of sets A and B from the two stretched-phase decks
    * - gain_a_phys_pct, gain_b_phys_pct
      - 100 |G_test / G_phys - 1| for each set
+   * - ga_model, gb_model
+     - each set's test-mode gain from the behavioural model's own frames and calibration, fed by the
+       capacitor units and summing-node wiring read from the netlist and a closed-loop OTA sweep at the
+       corner (the model bench's sweep deck, about 0.7 CPU-minutes), with ideal settling, no noise and no
+       offsets
+   * - gain_a_err_pct, gain_b_err_pct
+     - 100 |G_model / G_test - 1| for each set
    * - code_mismatches
      - decisions whose output pins differ from the code on the set's DAC switches, or that show both up
        and dn
@@ -72,7 +79,9 @@ Figures
      - CPU time of all ngspice runs of the corner
 
 A mismatch sample (SIGNOFF_SEED set) judges only the calibrated DC error, so it skips the power and gain
-decks and prints neither power nor the gain figures.
+decks and the model's gain prediction, and prints neither power nor the gain figures. At tt the prediction
+gave 1.87461 for both sets against the test-mode 1.87402 and 1.87401, 0.032 % apart (the decks of the tt
+run of commit 1359862 read again with the prediction added, outside CI).
 
 Physical gains
 --------------

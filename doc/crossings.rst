@@ -4,7 +4,7 @@ Corner crossings
 Each block's shortest testbench was run once at the crossings that the specification's
 ranges allow, beside the four sign-off corners, by ``make crossings`` (2026-12-21). The blocks are schematics, and loop, offset and settle
 simulate the extracted MDAC core. Status is signoff's own word for each figure. The runs
-of each bench were made at these commits: ota 1937fcb; loop 1937fcb; startup 1937fcb; bootsw 1937fcb; comparator 1937fcb; offset 9b5283b; settle 1937fcb.
+of each bench were made at these commits: ota 1937fcb; loop 1937fcb; startup 1937fcb; bootsw 1937fcb; comparator 1937fcb; offset 207862f; settle 09c6310-dirty, 207862f, 3f16a21.
 
 .. list-table::
    :header-rows: 1
@@ -89,28 +89,28 @@ of each bench were made at these commits: ota 1937fcb; loop 1937fcb; startup 193
    * - offset (mdac, zero-input residue)
      - r1 (printed, no row at this corner)
      -
-     - -0.00020146 (not judged here)
-     - 0.00035481 (not judged here)
-     - 0.00023045 (not judged here)
-     - -0.00022697 (not judged here)
+     - -0.00020185 (not judged here)
+     - 0.00035026 (not judged here)
+     - 0.00019698 (not judged here)
+     - -0.00020227 (not judged here)
    * - offset (mdac, zero-input residue)
      - residue_mv (printed, no row at this corner)
      -
-     - -0.20146 (not judged here)
-     - 0.35481 (not judged here)
-     - 0.23045 (not judged here)
-     - -0.22697 (not judged here)
+     - -0.20185 (not judged here)
+     - 0.35026 (not judged here)
+     - 0.19698 (not judged here)
+     - -0.20227 (not judged here)
    * - offset (mdac, zero-input residue)
      - offset_mv (printed, no row at this corner)
      -
-     - -0.083942 (not judged here)
-     - 0.14784 (not judged here)
-     - 0.09602 (not judged here)
-     - -0.094572 (not judged here)
+     - -0.084105 (not judged here)
+     - 0.14594 (not judged here)
+     - 0.082075 (not judged here)
+     - -0.084278 (not judged here)
    * - settle (whole converter)
      - residue error 60 ns after a 1 V differential step (extracted)
      - at most 0.5 mV
-     - 0.1286 (met on the schematic)
-     - 0.0127 (met on the schematic)
-     - 0.0077 (met on the schematic)
-     - 0.127 (met on the schematic)
+     - 0.1254 (met on the schematic)
+     - 0.0121 (met on the schematic)
+     - 0.0066 (met on the schematic)
+     - 0.1273 (met on the schematic)

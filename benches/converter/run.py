@@ -6,6 +6,7 @@ Run by signoff as a command bench; it reads SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VDDD and prints its figures as name = value.
 """
 import concurrent.futures
+import importlib.util
 import os
 import re
 import resource
@@ -18,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from ansca.measure import power_mw  # noqa: E402
+from ansca.model import ModelError, Parameters, gain_weights  # noqa: E402
 from ansca.physical import Reading, deviation_pct, input_gain, physical_gains  # noqa: E402
 from ansca.records import DC_DECISIONS, FRAMES, RESIDUE_DECISIONS, RecordError, read_record  # noqa: E402
 from ansca.report import figures  # noqa: E402
@@ -198,6 +200,43 @@ def gain_deck(title, vin, environment):
     return "\n".join(circuit(title, vin, signals, environment) + control(saved, stop + 2e-9, measures)) + "\n"
 
 
+def model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model" / "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def predicted_gains(environment, folder):
+    """Each set's test-mode gain as the model's own frames and calibration give it, fed by cheap inputs of
+    this corner: the capacitor units and the summing-node wiring of the netlist and a closed-loop OTA sweep.
+    Settling, slewing, noise and offsets are set to their ideal values, because the noise-free frames of a
+    linear stage do not carry them into the gains."""
+    bench = model_bench()
+    netlist = Path(environment["netlist"]).read_text()
+    cs, cf, _ = bench.capacitor_units(netlist)
+    if (cs, cf) != (7, 8):
+        raise BenchError(f"capset holds {cs} Cs and {cf} Cf units, but the model is built for 7 and 8")
+    _, sweep = bench.simulate("ota_sweep", bench.sweep_deck(environment), ["input_cgs", "input_cgd"]
+                              + [f"{kind}_{index}" for index in range(bench.LEVELS) for kind in ("vout", "vsum")],
+                              folder)
+    table = bench.ota_table(sweep)
+    found = Parameters.from_mapping({
+        "vref": bench.VREF,
+        "cap_matching": 0.0,
+        "summing_capacitance": bench.wiring_capacitance(netlist) + abs(sweep["input_cgs"]) + abs(sweep["input_cgd"]),
+        "ota_transfer": table,
+        "swing": min(-table[0][0], table[-1][0]),
+        "time_constant": 1e-12,
+        "slew_rate": 1e12,
+        "comparator_sigma": 0.0,
+        "ota_offset": 0.0,
+        "ota_noise": 0.0,
+        "temperature": environment["temperature"],
+    })
+    return gain_weights(found)
+
+
 def plan(environment, sample=False):
     jobs = {}
 
@@ -264,6 +303,7 @@ def main():
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "vddd": float(os.environ["SIGNOFF_VDDD"]),
+        "temperature": float(os.environ["SIGNOFF_TEMP"]),
     }
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/converter")).resolve()
     sample = bool(os.environ.get("SIGNOFF_SEED"))
@@ -271,6 +311,11 @@ def main():
 
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
         results = dict(pool.map(lambda item: simulate(item[0], item[1].deck, folder), jobs.items()))
+    if not sample:
+        try:
+            model_ga, model_gb = predicted_gains(environment, folder)
+        except (ModelError, RuntimeError, KeyError, OSError) as error:
+            raise BenchError(f"gain prediction: {error}") from None
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     lines, mismatches = ["# ansca decision record, written by benches/converter/run.py"], 0
@@ -308,6 +353,10 @@ def main():
         print(f"ga_input = {ga_input:.6f}")
         print(f"gain_a_phys_pct = {deviation_pct(found['ga'], ga_phys):.4f}")
         print(f"gain_b_phys_pct = {deviation_pct(found['gb'], gb_phys):.4f}")
+        print(f"ga_model = {model_ga:.6f}")
+        print(f"gb_model = {model_gb:.6f}")
+        print(f"gain_a_err_pct = {deviation_pct(model_ga, found['ga']):.4f}")
+        print(f"gain_b_err_pct = {deviation_pct(model_gb, found['gb']):.4f}")
     print(f"code_mismatches = {mismatches}")
     print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
 
