@@ -504,6 +504,14 @@ from one whole ``signoff run``), and the number of runs that CI makes of it.
      - 0.5 min
      - 1, and 1 for the frame-order fault
      - 1
+   * - model (block runs and the behavioural model)
+     - 2.1 to 2.8 min
+     - 4
+     - 10
+   * - flow (stock OpenROAD flow of the sequencer, slow and fast corners)
+     - 89 min under load, 50 min of wall time on 2 threads
+     - none, not in the configuration
+     - 0
    * - settle
      - 4.3 min
      - 4

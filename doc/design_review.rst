@@ -70,9 +70,11 @@ marked *later* is covered by a part that is not built yet, and that part is on t
        physical gain, and model figures with and without calibration.
      - Now: ``tests/test_calibrate.py`` (the nominal start misses by more than 0.2 LSB), and the converter
        figures gain_a_phys_pct and gain_b_phys_pct from two stretched-phase decks, each set's gain taken on a
-       residue it sampled from the OTA output. Both miss 0.05 % (0.10 % for set B at tt, 0.12 % at ff_cold)
-       and are pending, because the calibration shares an unequal memory loss evenly between the sets.
-       Later: the model.
+       residue it sampled from the OTA output. Before the summing-node short both missed 0.05 % (0.10 % for
+       set B at tt, 0.12 % at ff_cold), because the calibration shared an unequal memory loss evenly between
+       the sets; with the short they are 0.011 to 0.031 % at tt, ss_hot and ff_cold (runs outside CI). The
+       model bench prints SFDR, SNDR, INL and DNL with raw and calibrated weights, and the converter prints
+       each set's gain as the model predicts it (gain_a_err_pct, gain_b_err_pct).
    * - L2
      - Ten re-acquired passes would need 256 us of transistor transient, and no bench ran the sequencer
        against the converter.
