@@ -145,9 +145,11 @@ marked *later* is covered by a part that is not built yet, and that part is on t
      - Cheaper integration settings checked against a tight reference, a leaner logic and shorter decks,
        with every input and frame kept. CI prints its own CPU time.
      - Converter figure ``cpu_min`` at every corner, the accuracy tables in the converter testbench notes,
-       the CPU ledger there, and the total that .ci/run prints. Not met: the converter still takes about 64
-       CPU-minutes at tt, because the settings that halve the iterations move values by up to 0.26 LSB, and
-       the extracted core adds devices (pending).
+       the CPU ledger there, and the total that .ci/run prints. Not met after three recorded attempts: the
+       converter takes 65 to 76 CPU-minutes a corner on a loaded machine, because the settings that halve
+       the iterations move values by up to 0.26 LSB, the extracted core adds devices, and a corner's 430
+       half-periods cost about 10 CPU-seconds each (pending, with the analysis in the converter testbench
+       notes).
    * - V2
      - In a clean clone with an empty HOME the README's test command failed (no pytest), and ``make
        converter`` ended in a make error after its figures.
