@@ -5,8 +5,9 @@ SG13G2 with sg13_hv MOS at 3.3 V and cap_cmim capacitors, for automotive and ind
 1.5-bit stage recirculates the residue. A single folded-cascode OTA with switched-capacitor common-mode
 feedback serves two flip-around capacitor sets in ping-pong, so that each set samples the residue the other
 amplifies. In a production test mode the converter measures the DAC steps and residue gain of each set
-through itself, and the host's digital applies them in the reconstruction. The datasheet is
-`doc/datasheet.rst`.
+through itself: a SystemVerilog sequencer forces the test-mode frames and forms each pass's estimates, and the
+tester's Python iterates them into the weights that the host's digital applies in the reconstruction. The
+datasheet is `doc/datasheet.rst`.
 
 ```
             +---------+    +-------------------------------------------+
@@ -70,6 +71,8 @@ On a fresh machine with the tools below, from the repository root:
 ```
 make test           # installs numpy and pytest (requirements.txt), then runs the product-code tests
 make converter      # the converter at typical: its DC conversions, test-mode frames and figures
+make model          # block runs at typical and the behavioural model's SFDR, SNDR, INL and DNL
+make sequencer      # the sequencer's Verilator testbench and Icarus reset test
 ```
 
 | target | what it does |
@@ -78,6 +81,9 @@ make converter      # the converter at typical: its DC conversions, test-mode fr
 | `make layout` | draws the OTA and the MDAC core with Magic into `build/layout` |
 | `make test` | installs what the tests import and runs `python3 -m pytest -q tests` |
 | `make converter` | runs the converter testbench at tt, prints its decision record and figures |
+| `make model` | runs the model bench at tt: block runs, then the model's figures with raw and calibrated weights |
+| `make sequencer` | builds and runs the sequencer's Verilator testbench and Icarus reset test |
+| `python3 flow/run.py` | takes the sequencer through the stock OpenROAD flow at the slow and fast corners (about 90 CPU-minutes) |
 | `make crossings` | runs each block's shortest bench at the crossings and writes `doc/crossings.rst` |
 | `make compare-schematics REF=commit` | netgen of each analog leaf cell against its netlist at an earlier commit |
 
@@ -96,11 +102,14 @@ drawn core), prints `signoff/pending` and its own CPU time.
 | ngspice 45 | every simulation, with the kit's PSP and r3_cmc OSDI models |
 | IHP SG13G2 PDK | in `$PDK_ROOT/ihp-sg13g2` |
 | Python 3.11, numpy, pytest | the product code in `ansca/` and its tests |
+| Verilator 5, Icarus Verilog 13 | the sequencer's testbench and reset test |
+| Yosys (read_slang), OpenROAD-flow-scripts | the sequencer's flow in `flow/`, outside CI |
 
 The product code needs only numpy. scipy was not needed by any of it, so it is not installed.
 `tools/plot_dc.py`, which draws `doc/plots/dc_error_tt.png` from a decision record, needs matplotlib, and
-`tools/plot_layout.py`, which draws `doc/plots/mdac_core_layout.png` from the core's GDS, needs KLayout's
-Python module (`$PYTHON_EXE`); CI runs neither.
+`tools/plot_layout.py` and `tools/plot_flow.py`, which draw `doc/plots/mdac_core_layout.png` and
+`doc/plots/sequencer_layout.png` from the GDS, need KLayout's Python module (`$PYTHON_EXE`); CI runs none
+of them.
 
 ## Layout of the repository
 
@@ -109,9 +118,11 @@ Python module (`$PYTHON_EXE`); CI runs neither.
 | `xschem/` | leaf cells: bootsw, ota, capset, setsw, phasebuf, comparator, ladder, decode, bias |
 | `spice/` | upper levels: mdac_core, mdac, subadc, ansca |
 | `layout/` | Magic scripts of the drawn blocks: ota and mdac_core |
-| `benches/` | ngspice testbenches, the converter's command testbench in `benches/converter/`, and the crossing corners |
-| `ansca/` | product code: decision records, reconstruction, calibration, DC error, power, ideal stage |
+| `benches/` | ngspice testbenches, the command testbenches of the converter, the model and the sequencer, and the crossing corners |
+| `rtl/` | the test-mode sequencer in SystemVerilog |
+| `flow/` | the sequencer's OpenROAD flow script, configuration and constraints |
+| `ansca/` | product code: decision records, reconstruction, calibration, tester procedure, DC error, power, spectrum and linearity, behavioural model |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `doc/` | datasheet, design review, converter testbench notes, crossing table, design failures, plots |
+| `doc/` | datasheet, sequencer reference, design review, converter testbench notes, crossing table, design failures, plots |
 | `tools/` | plot scripts, the crossing runner and the schematic comparison |
