@@ -107,9 +107,9 @@ drawn core), prints `signoff/pending` and its own CPU time.
 
 The product code needs only numpy. scipy was not needed by any of it, so it is not installed.
 `tools/plot_dc.py`, which draws `doc/plots/dc_error_tt.png` from a decision record, needs matplotlib, and
-`tools/plot_layout.py` and `tools/plot_flow.py`, which draw `doc/plots/mdac_core_layout.png` and
-`doc/plots/sequencer_layout.png` from the GDS, need KLayout's Python module (`$PYTHON_EXE`); CI runs none
-of them.
+`tools/plot_layout.py`, which draws `doc/plots/mdac_core_layout.png` from the core's GDS and, with
+`--routing`, `doc/plots/sequencer_layout.png` from the flow's final GDS, needs KLayout's Python module
+(`$PYTHON_EXE`); CI runs neither.
 
 ## Layout of the repository
 
