@@ -18,6 +18,19 @@ FRAME_SLOTS = 12
 HEX_WORD = re.compile(r"[0-9a-fA-F]{8}")
 
 
+# screening windows on the final weights. Capacitor matching moves a gain by about 0.03 % (one sigma) and
+# the corners of the transistor runs span 0.01 %, while a missing or extra capacitor unit moves a gain by
+# 6 % or more, so the windows sit at about ten sigma of the matching.
+SCREEN = {
+    "dda_up": (0.918, 0.937),
+    "dda_dn": (-0.937, -0.918),
+    "ddb_up": (0.918, 0.937),
+    "ddb_dn": (-0.937, -0.918),
+    "ga": (1.865, 1.880),
+    "gb": (1.865, 1.880),
+}
+
+
 class WordError(ValueError):
     pass
 
@@ -84,6 +97,16 @@ def next_weights(found, weights, keep=KEEP):
     return Weights._make(float(value) for value in normalize(Weights._make(damped)))
 
 
+def screen(weights):
+    """Names of the weights outside their screening windows, in the order of Weights."""
+    misses = []
+    for name, value in zip(Weights._fields, weights):
+        low, high = SCREEN[name]
+        if not (math.isfinite(value) and low <= value <= high):
+            misses.append(name)
+    return misses
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m ansca.tester",
@@ -107,7 +130,11 @@ def main(argv=None):
         print(f"next {name} = {value:.9f}")
     if len(passes) != PASSES:
         print(f"note: {len(passes)} passes read, the procedure runs {PASSES}")
-    return 0
+
+    # a die is screened on the weights it would be loaded with
+    misses = screen(weights)
+    print(f"screen = {'fail ' + ' '.join(misses) if misses else 'pass'}")
+    return 2 if misses else 0
 
 
 if __name__ == "__main__":

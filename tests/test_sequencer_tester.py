@@ -9,7 +9,7 @@ from ansca.calibrate import PASSES, calibrate, estimate
 from ansca.reconstruct import Weights
 from ansca.stage import Stage
 from ansca.tester import (
-    WordError, control_word, from_word, load_bits, main, next_weights, parse_words, quantized, to_word,
+    WordError, control_word, from_word, load_bits, main, next_weights, parse_words, quantized, screen, to_word,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -111,6 +111,35 @@ def test_command_prints_coefficients(tmp_path, capsys):
     assert "pass 0 ga = 1.875000000" in printed
     assert "pass 0 dda_dn = -0.927499998" in printed
     assert "next gb = " in printed
+    assert "screen = pass" in printed
+
+
+def test_screen_windows():
+    good = Weights(0.92654, -0.92667, 0.92655, -0.92663, 1.87402, 1.87401)
+    assert screen(good) == []
+
+    # a missing cf unit in set b, and a missing cs unit in set a, each on its own
+    assert screen(good._replace(gb=2.0)) == ["gb"]
+    assert screen(good._replace(ga=1.75)) == ["ga"]
+
+    # a step twice too large, a step with its sign swapped, and one that is not a number
+    assert screen(good._replace(ddb_up=2 * 0.92655)) == ["ddb_up"]
+    assert screen(good._replace(dda_dn=0.92667)) == ["dda_dn"]
+    assert screen(good._replace(ga=float("nan"))) == ["ga"]
+
+    # both gains out, reported in the order of the weights whichever is further out
+    assert screen(good._replace(ga=1.86, gb=1.70)) == ["ga", "gb"]
+    assert screen(good._replace(ga=1.70, gb=1.86)) == ["ga", "gb"]
+
+
+def test_command_rejects_a_die_that_misses_a_window(tmp_path, capsys):
+    words = tmp_path / "words.txt"
+    # ga of 1.75 in every pass, as with a cs unit missing from set a
+    words.write_text("\n".join(["0ed70a3d f128f5c3 0ed70a3d f128f5c3 1c000000 1e000000"] * PASSES) + "\n")
+    assert main([str(words)]) == 2
+    # the normalization shares the loss between the gains and set a's steps, so several windows miss
+    verdict = capsys.readouterr().out.splitlines()[-1]
+    assert verdict.startswith("screen = fail") and " ga" in verdict and " gb" in verdict
 
 
 def test_command_fails_on_garbled_file(tmp_path, capsys):
