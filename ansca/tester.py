@@ -20,7 +20,7 @@ HEX_WORD = re.compile(r"[0-9a-fA-F]{8}")
 
 # screening windows on the final weights. Capacitor matching moves a gain by about 0.03 % (one sigma) and
 # the corners of the transistor runs span 0.01 %, while a missing or extra capacitor unit moves a gain by
-# 6 % or more, so the windows sit at about ten sigma of the matching.
+# 5 % or more, so the windows sit at about ten sigma of the matching.
 SCREEN = {
     "dda_up": (0.918, 0.937),
     "dda_dn": (-0.937, -0.918),
