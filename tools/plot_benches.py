@@ -73,7 +73,7 @@ def settle(data, png, title):
     # amplify phase that follows the step's phase edge
     for label, residue, final, edge, read in (("from reset", step, step_final, 266.67e-9, 500e-9),
                                               ("inside a conversion", running, running_final, 350e-9, 555e-9)):
-        shown = (time > edge) & (time < edge + HALF - 4e-9)
+        shown = (time > edge) & (time < edge + HALF - 6e-9)
         value = np.interp(read, time, final)
         bottom.semilogy((time[shown] - edge) * 1e9, np.maximum(np.abs(residue[shown] - value), 1e-7) * 1e3,
                         label=label)
