@@ -545,6 +545,7 @@ from one whole ``signoff run``), and the number of runs that CI makes of it.
      - 1
      - 1
 
-The whole of .ci/run took 705 CPU-minutes in the CI run of commit a05abda (95 minutes on 8 cores), against the 200 of the budget. The converter is the whole
-excess. In the CI run of commit a05abda, with seven converter runs sharing 8 cores, the converter printed 89.8
-to 103.9 CPU-minutes a corner and 88 for each mismatch sample, because a loaded machine slows each deck.
+The whole of .ci/run took 615 CPU-minutes in the CI run of commit 4b299b2 (88 minutes on 8 cores), against
+the 200 of the budget, and 705 in the CI run of commit a05abda before KLU. The converter is the whole excess.
+In the CI run of 4b299b2, with seven converter runs sharing 8 cores, the converter printed 77.1 to 88.9
+CPU-minutes a corner and 74.9 to 75.3 for each mismatch sample, and the model bench 2.4 to 2.8.

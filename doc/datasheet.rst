@@ -35,6 +35,94 @@ with Cs of 7 and Cf of 8 units of 59 fF per side. The host reconstructs a conver
 and rounds it to a signed 11-bit word with an LSB of 2 V/1024. The word covers -2 V to +2 V, so the
 untrimmed offset never clips a full-scale input. The offset D_s(0) is left in.
 
+Performance
+-----------
+
+Every figure below is from the CI run of commit 4b299b2, with the offset untrimmed. "Transistors" figures come
+from the whole converter in ngspice with the extracted MDAC core, "schematic" from block benches, and "model"
+from the behavioural model fed by block runs of the same corner. DC error, INL and DNL are endpoint corrected.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - weights
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - source
+   * - DC error, eight inputs, LSB
+     - nominal
+     - 0.30
+     - 0.21
+     - 0.21
+     - 0.19
+     - transistors
+   * - DC error, eight inputs, LSB
+     - calibrated
+     - 0.145
+     - 0.060
+     - 0.123
+     - 0.049
+     - transistors
+   * - DC error, three mismatch samples at tt, LSB
+     - calibrated
+     - 0.033, 0.073, 0.097
+     -
+     -
+     -
+     - transistors
+   * - INL, worst of ten seeds, LSB
+     - nominal / calibrated
+     - 0.43 / 0.16
+     - 0.44 / 0.18
+     - 0.45 / 0.19
+     - 0.44 / 0.18
+     - model
+   * - DNL, worst of ten seeds, LSB
+     - nominal / calibrated
+     - 0.41 / 0.22
+     - 0.41 / 0.24
+     - 0.42 / 0.20
+     - 0.39 / 0.23
+     - model
+   * - SFDR, full-scale tone near Nyquist, worst of ten seeds, dB
+     - nominal / calibrated
+     - 73.6 / 83.0
+     - 72.9 / 85.8
+     - 73.9 / 83.8
+     - 74.0 / 85.9
+     - model
+   * - SNDR, the same, dB
+     - nominal / calibrated
+     - 60.9 / 61.4
+     - 60.6 / 61.0
+     - 61.0 / 61.5
+     - 61.0 / 61.5
+     - model
+   * - input-referred noise, mV rms
+     - any
+     - 0.167
+     - 0.211
+     - 0.148
+     - 0.145
+     - schematic (.noise estimate)
+   * - power while converting, mW
+     - any
+     - 1.86
+     - 1.78
+     - 1.31
+     - 2.15
+     - transistors
+
+The power at corners other than tt comes from the converter testbench's power deck of the same run; the
+specification bounds it at tt only. ``doc/plots/dc_error_tt.png`` shows the DC error at tt with both sets of
+weights (``tools/plot_dc.py`` on the run's decision record), ``doc/plots/spectrum_tt.png`` and
+``doc/plots/inl_tt.png`` the model's spectrum and INL at tt for the seed with the lowest calibrated SFDR
+(``tools/plot_model.py`` on the run's model parameters), and ``doc/plots/settle_tt.png`` the settling steps
+at tt (``tools/plot_benches.py`` on the run's settle deck).
+
 Ports
 -----
 
@@ -153,8 +241,9 @@ sampled noise as an estimate. A nominal run of the offset bench gives the OTA of
 fixed-seed samples of the offset and comparator benches give the mismatch sigmas. The unit capacitor's
 matching is the kit's coefficient, and the summing-node capacitance is the drawn wiring plus the input pair's
 gate capacitance. The model converts with nominal and with calibrated weights (ten damped passes on its own
-test-mode frames) and reports the worst seed. The figures below are model figures, from ``signoff sim
-signoff/ansca.toml model`` at each corner outside CI on the circuit of commit 80be756.
+test-mode frames) and reports the worst seed. The figures below are model figures, from the model bench in
+the CI run of commit 4b299b2 (the same figures came from ``signoff sim signoff/ansca.toml model`` at each
+corner outside CI).
 
 .. list-table::
    :header-rows: 1
