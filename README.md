@@ -115,10 +115,12 @@ drawn core), prints `signoff/pending` and its own CPU time.
 | Yosys (read_slang), OpenROAD-flow-scripts | the sequencer's flow in `flow/`, outside CI |
 
 The product code needs only numpy. scipy was not needed by any of it, so it is not installed.
-`tools/plot_dc.py`, which draws `doc/plots/dc_error_tt.png` from a decision record, needs matplotlib, and
+`tools/plot_dc.py` (DC error from a decision record), `tools/plot_model.py` (the model's spectrum and INL from
+a model bench's parameters) and `tools/plot_benches.py` (loop gain or settling step from a bench's run
+folder) draw the datasheet's plots and need matplotlib, and
 `tools/plot_layout.py`, which draws `doc/plots/mdac_core_layout.png` from the core's GDS and, with
 `--routing`, `doc/plots/sequencer_layout.png` from the flow's final GDS, needs KLayout's Python module
-(`$PYTHON_EXE`); CI runs neither.
+(`$PYTHON_EXE`); CI runs none of them.
 
 ## Layout of the repository
 
