@@ -193,3 +193,20 @@ marked *later* is covered by a part that is not built yet, and that part is on t
        the later of the two.
      - startup bench at every corner (0.154 us at tt from the 100 ns ramp), and the start-up fault.
 
+   * - V7
+     - The summing-node short that fixed V4 also removes the offset that the OTA input capacitance stored
+       between amplifications, so a zero-input residue carries 2.4 times the OTA offset and pedestal instead
+       of about 1.9, and the calibration frames lose margin against review case R1.
+     - serious
+     - The short stays, because the specification's gain rows need it. A lower offset needs larger current
+       sources and sinks in the folded cascode and a new OTA layout.
+     - Project row ota_offset: 5.86 mV at tt and 6.45 mV at ss_hot (3 sigma of 20 samples, CI run of
+       4b299b2), pending. The model bench prints the calibrated SFDR at plus and minus 6 mV.
+   * - V8
+     - The short switch opens while the next set's top plates close, so a late opening would share the
+       next set's sampled charge between the summing nodes.
+     - serious
+     - The NOR that drives it takes p1 and p2 straight from the pins, one gate ahead of ph1 and ph2.
+     - At ss_cold the short is open about 0.3 ns before ph2 reaches its threshold, and the summing-node
+       difference is below 5 uV when it opens (gain deck with the nodes saved, outside CI). The gain rows
+       at every corner.
