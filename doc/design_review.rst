@@ -208,5 +208,6 @@ marked *later* is covered by a part that is not built yet, and that part is on t
      - serious
      - The NOR that drives it takes p1 and p2 straight from the pins, one gate ahead of ph1 and ph2.
      - At ss_cold the short is open about 0.3 ns before ph2 reaches its threshold, and the summing-node
-       difference is below 5 uV when it opens (gain deck with the nodes saved, outside CI). The gain rows
-       at every corner.
+       difference is below 5 uV 0.5 ns before the short opens, which then leaves about 0.2 mV of
+       injection, part of the pedestal (gain deck with the nodes saved, outside CI). The gain rows at every
+       corner.

@@ -54,7 +54,7 @@ Summing-node memory between phases
    not alike in the two sets (see the calibrated split below). An NMOS switch of 2/0.45 um (eq) now shorts
    the summing nodes while neither set amplifies, driven by a NOR of p1 and p2 in phasebuf that leads ph2 by
    one gate, so the short is open before set B's top plates close. At ss_cold the summing-node difference
-   decays with a time constant of about 0.4 ns and is below 5 uV when the next phase rises. In the gain decks
+   decays with a time constant of about 0.4 ns and is below 5 uV 0.5 ns before the short opens. In the gain decks
    on the extracted core the physical gains moved from 1.8681/1.8704 (A/B) to 1.8745/1.8737 at tt and from
    1.8606/1.8646 to 1.8746/1.8737 at ff_cold (runs outside CI at commit 1359862).
 
