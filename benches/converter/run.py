@@ -214,17 +214,13 @@ def predicted_gains(environment, folder):
     linear stage do not carry them into the gains."""
     bench = model_bench()
     netlist = Path(environment["netlist"]).read_text()
-    cs, cf, _ = bench.capacitor_units(netlist)
-    if (cs, cf) != (7, 8):
-        raise BenchError(f"capset holds {cs} Cs and {cf} Cf units, but the model is built for 7 and 8")
-    _, sweep = bench.simulate("ota_sweep", bench.sweep_deck(environment), ["input_cgs", "input_cgd"]
-                              + [f"{kind}_{index}" for index in range(bench.LEVELS) for kind in ("vout", "vsum")],
-                              folder)
+    bench.model_units(netlist)
+    _, sweep = bench.simulate("ota_sweep", bench.sweep_deck(environment), bench.SWEEP_MEASURES, folder)
     table = bench.ota_table(sweep)
     found = Parameters.from_mapping({
         "vref": bench.VREF,
         "cap_matching": 0.0,
-        "summing_capacitance": bench.wiring_capacitance(netlist) + abs(sweep["input_cgs"]) + abs(sweep["input_cgd"]),
+        "summing_capacitance": bench.summing_capacitance(netlist, sweep),
         "ota_transfer": table,
         "swing": min(-table[0][0], table[-1][0]),
         "time_constant": 1e-12,

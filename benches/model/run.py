@@ -27,6 +27,8 @@ LEVELS = 21
 CLOCK = 166.667e-9
 FIRST_EDGE = 167.667e-9
 FIRST_SAMPLE = 328.33e-9
+SWEEP_MEASURES = ["input_cgs", "input_cgd"] + [f"{kind}_{index}" for index in range(LEVELS)
+                                               for kind in ("vout", "vsum")]
 
 # step decks: set a amplifies a dac step from reset, the small one inside the linear range
 TRACK_END = 100e-9
@@ -280,8 +282,7 @@ def wrap(title, header, netlist, deck):
 def plan(environment):
     header_text = Path(environment["header"]).read_text()
     jobs = {
-        "sweep": (sweep_deck(environment), ["input_cgs", "input_cgd"]
-                  + [f"{kind}_{index}" for index in range(LEVELS) for kind in ("vout", "vsum")]),
+        "sweep": (sweep_deck(environment), SWEEP_MEASURES),
         "step_large": (step_deck(environment, LARGE_REFERENCE), ["start", "final", "time_10", "time_40"]),
         "step_small": (step_deck(environment, SMALL_REFERENCE), ["start", "final", "time_90", "time_99"]),
         "noise": (wrap("ansca model bench, noise", environment["header"], environment["netlist"],
@@ -364,15 +365,24 @@ def spread(samples, what):
     return float(samples.mean()), float(samples.std(ddof=1))
 
 
-def parameters(results, netlist, header, temperature):
+def model_units(netlist):
+    """Cs and Cf units of the netlist's capacitor set, which must be those the model is built for."""
     cs, cf, (width, length) = capacitor_units(netlist)
     if (cs, cf) != (CS_UNITS, CF_UNITS) or not math.isclose(width * length, UNIT_AREA_UM2, rel_tol=1e-3):
         raise BenchError(f"capset holds {cs} Cs and {cf} Cf units of {width} x {length} um, but the model is "
                          f"built for {CS_UNITS} and {CF_UNITS} units of {UNIT_AREA_UM2:g} um2")
+    return cs, cf
 
-    # input pair's gate at its operating point, and the drawn wiring
+
+def summing_capacitance(netlist, sweep):
+    """The drawn wiring on a summing node and the input pair's gate at its operating point in the sweep."""
+    return wiring_capacitance(netlist) + abs(sweep["input_cgs"]) + abs(sweep["input_cgd"])
+
+
+def parameters(results, netlist, header, temperature):
+    cs, cf = model_units(netlist)
     sweep = results["sweep"]
-    summing = wiring_capacitance(netlist) + abs(sweep["input_cgs"]) + abs(sweep["input_cgd"])
+    summing = summing_capacitance(netlist, sweep)
     feedback = (cs + cf + summing / UNIT_CAPACITANCE) / cf
 
     # the model holds one ota offset for every seed, so it gets the nominal one, and review case R1 puts
