@@ -55,6 +55,11 @@ def normalize(weights):
     return Weights(k * w.dda_up, k * w.dda_dn, w.ddb_up, w.ddb_dn, k * w.ga, w.gb / k)
 
 
+def damped(found, weights, keep=KEEP):
+    """A step of keep toward the old weights and 1 - keep toward the pass's estimates."""
+    return Weights._make(keep * np.array(weights) + (1 - keep) * np.array(found))
+
+
 def calibrate(frames, vref=VREF, passes=PASSES, keep=KEEP, normalized=True):
     """Weights from one recorded set of the twelve test-mode frames, iterated from nominal.
 
@@ -66,7 +71,7 @@ def calibrate(frames, vref=VREF, passes=PASSES, keep=KEEP, normalized=True):
         found = estimate(frames, weights)
 
         # the undamped iteration has a mode at -1.04 and never settles
-        weights = Weights._make(keep * np.array(weights) + (1 - keep) * np.array(found))
+        weights = damped(found, weights, keep)
 
         if normalized:
             weights = normalize(weights)

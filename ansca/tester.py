@@ -4,9 +4,8 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
 
-from .calibrate import KEEP, PASSES, normalize
+from .calibrate import KEEP, PASSES, damped, normalize
 from .reconstruct import Weights
 
 # sequencer words: signed 32-bit, 28 fraction bits, in the order of Weights
@@ -93,8 +92,7 @@ def parse_words(text, source="words"):
 
 def next_weights(found, weights, keep=KEEP):
     """Weights for the next pass: a damped step toward the estimates, then the gain normalization."""
-    damped = keep * np.array(weights) + (1 - keep) * np.array(found)
-    return Weights._make(float(value) for value in normalize(Weights._make(damped)))
+    return Weights._make(float(value) for value in normalize(damped(found, weights, keep)))
 
 
 def screen(weights):
