@@ -4,7 +4,6 @@ import re
 import sys
 from pathlib import Path
 
-
 from .calibrate import KEEP, PASSES, damped, normalize
 from .reconstruct import Weights
 
