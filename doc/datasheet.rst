@@ -123,6 +123,17 @@ weights (``tools/plot_dc.py`` on the run's decision record), ``doc/plots/spectru
 (``tools/plot_model.py`` on the run's model parameters), and ``doc/plots/settle_tt.png`` the settling steps
 at tt (``tools/plot_benches.py`` on the run's settle deck).
 
+``doc/plots/loop_tt.png`` shows the differential loop gain of the extracted MDAC core in the amplify phase of
+set A at tt (``tools/plot_benches.py`` on the loop deck of ``signoff sim`` at commit 175d6a8): 28.0 MHz of
+unity-gain frequency and 86.8 degrees of phase margin. Below about 50 kHz the curve is flat at 51 dB. The
+extraction holds about 4.8 fF between the core's outputs and its summing nodes (2.3 fF from outp to sump,
+1.3 fF from outn to sumn, 0.6 fF each across), inside the cell, so the probes at the output ports cannot
+cut that path. It closes a second feedback loop of about 1/700 around the OTA, and the return ratio at the
+probe reads A/(1 + A Bp) B instead of A B. The same deck with those four capacitors left out of the
+extraction gives 70.9 dB at 1 kHz, as the schematic core does (70.4 dB), and 87.3 degrees of phase margin.
+In the converter the path only adds to the feedback capacitance, so the low-frequency figure of the plot
+is a property of the probe, not of the amplifier.
+
 Ports
 -----
 

@@ -99,6 +99,13 @@ Loop bench phase
    a whole turn away, and pm_deg read 446 degrees. The bench now brings the crossover phase into one turn
    before it takes the margin, and the coupling was removed from the layout.
 
+Loop gain plateau on the extracted core
+   The loop bench read 51 dB of loop gain from 1 to 50 kHz on the extracted core against 70 dB on the
+   schematic core. About 4.8 fF between the outputs and the summing nodes inside the drawn core forms a second
+   feedback path that the probes at the core's ports leave closed. Leaving those four capacitors out of the
+   extraction (one run at tt) restored 70.9 dB. No change was made, because the path only adds feedback in
+   the converter; the datasheet explains the plateau beside the plot.
+
 Comparator threshold search
    In an ngspice ``let`` line, ``>`` redirects output to a file, so the first bisection wrote files and never
    compared. The comparisons use ``gt``. Vectors assigned inside the loop are kept in the const plot
