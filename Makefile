@@ -2,17 +2,22 @@ CELLS := bootsw ota capset setsw phasebuf comparator ladder decode bias
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
+.DELETE_ON_ERROR:
 .PHONY: all netlists test signoff converter model sequencer crossings compare-schematics clean
 all: netlists
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
-# xschem exits 0 on a bad schematic, so the netlist's presence is the check
+# xschem exits 0 on a bad schematic, so the netlist's presence is the check. It looks for the gate
+# symbols (lg_*) in its working folder, so it runs in xschem/.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem build/home/.xschem
-	HOME=$(CURDIR)/build/home xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
-	  --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem $< >build/xschem/$*.log 2>&1
+	cd xschem && HOME=$(CURDIR)/build/home xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem $*.sch >$(CURDIR)/build/xschem/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; exit 1; }
+
+# the logic cells also carry the gate subcircuits they use
+build/xschem/decode.spice build/xschem/phasebuf.spice: $(wildcard xschem/lg_*.sch xschem/lg_*.sym)
 
 test:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -1,9 +1,9 @@
 ANSCA zero-input residue of set a: ota offset and sampling pedestal
 .include ../spice/mdac.spice
 * set a samples vcm on its top plates and the reset ota output on its bottom plates, as in test mode,
-* then amplifies with code 0 while set b samples. Because the top plates sample vcm rather than the ota
-* input, the residue carries 2.4 times the ota's offset, so r1/2.4 is the ota offset plus sampling pedestal
-* that the calibration frames must keep below 6 mV.
+* then amplifies with code 0 while set b samples. A 1 mV source in series with one input of the drawn
+* core gave 3.52, 3.60 and 3.73 mV of r1 at ss_hot, tt and ff_cold (one run each), so r1/3.5 is the ota
+* offset plus sampling pedestal that the calibration frames must keep below 6 mV.
 .param t1=100n early=2n gap=4n half=83.333n edge=0.5n
 .param tamp={t1+gap}
 
@@ -35,8 +35,9 @@ rtrk trk_s trk 100
 rtrkb trkb_s trkb 100
 ramp amp_s amp 100
 rampb ampb_s ampb 100
-* the summing-node short opens 0.2 ns before set a's top plates close, as phasebuf's nor leads ph1
-veq eq_s 0 pwl(0 {vdd} {tamp-0.2n} {vdd} {tamp-0.2n+edge} 0)
+* the summing-node short is open while trk is high and closes in the gap after it, then opens 0.2 ns
+* before set a's top plates close, as phasebuf's nor leads ph1
+veq eq_s 0 pwl(0 0 {t1+early} 0 {t1+early+edge} {vdd} {tamp-0.2n} {vdd} {tamp-0.2n+edge} 0)
 req eq_s eq 100
 
 * set a as in test mode: top plates on vcm while tracking, cs on vcm through its dac switch,
@@ -57,7 +58,7 @@ tran 1n 185n
 let residue = v(outp) - v(outn)
 meas tran r1 find residue at=181.33n
 let residue_mv = 1000*r1
-let offset_mv = residue_mv/2.4
+let offset_mv = residue_mv/3.5
 print residue_mv offset_mv
 .endc
 .end

@@ -223,7 +223,7 @@ Residue gain
 ------------
 
 Each set's gain is 15/8 less the finite-gain share 1/(A beta), about 0.03 %. While neither set amplifies, an
-NMOS switch (eq, 2/0.45 um, driven by a NOR of p1 and p2) shorts the two summing nodes. Without it the
+NMOS switch (eq, 2/0.45 um, driven by a NOR of p1, p2 and trk) shorts the two summing nodes. Without it the
 floating summing nodes followed the output in the 4 ns non-overlap, and the OTA input capacitance carried a
 charge proportional to the last residue into the next set's amplification. That memory cost set A 0.37 % and
 set B 0.24 % of gain at tt and was not alike in the two sets, which the calibration cannot separate. With the
@@ -232,13 +232,15 @@ ff_cold on the extracted core (runs outside CI at commit 1359862). The remaining
 comes from the sets' different switches (set A carries the input switches), and the calibration shares it
 evenly.
 
-The short also removes the offset that the OTA input capacitance used to store between amplifications, so a
-zero-input residue carries 2.4 times the OTA offset and pedestal, against about 1.9 times before. Review case
-R1 bounds that offset at 6 mV (3 sigma). In the behavioural model (``python3 -m ansca.model
+The short also removes the offset that the OTA input capacitance used to store between amplifications. It is
+held open while trk keeps the OTA in reset, because closed it pulls the inputs together against the reset
+switches and raises the offset that the reset output leaves on the feedback capacitors. A 1 mV offset in
+series with one OTA input then gives 3.5 to 3.7 mV of zero-input residue over the corners. Review case R1
+bounds the offset with pedestal at 6 mV (3 sigma). In the behavioural model (``python3 -m ansca.model
 tests/cases/model_typical.toml``, typed-in typical parameters, not block runs) the zba_dn frame's residue
 leaves the range from which the following decisions converge once the offset passes about 6.1 mV, and the
-calibrated SFDR falls from 86 dB at 6 mV to 65 dB at 7 mV. The offset bench gives 5.86 mV at tt and 6.45 mV
-at ss_hot (20 samples each, runs outside CI at commit 1359862).
+calibrated SFDR falls from 86 dB at 6 mV to 65 dB at 7 mV. The offset bench gives 3.70 mV at ff_cold, the
+worst corner (20 samples each at tt, ss_hot and ff_cold, outside CI).
 
 Model figures
 -------------

@@ -117,12 +117,12 @@ marked *later* is covered by a part that is not built yet, and that part is on t
        model runs the calibration frames at both offset limits. The input pair grew from 24/0.5 um to
        128/1 um, because the kit's length spread made a 0.5 um pair three times worse than its threshold
        mismatch alone.
-     - Now: project row ``ota_offset`` (offset bench: set A's zero-input residue over 2.4, 20 fixed-seed
-       samples at tt, ss_hot and ff_cold). On the extracted core at tt, mean minus and plus 3 sigma came to
-       -4.48 and +4.04 mV before the summing-node short, and -5.86 and +5.26 mV with it (-6.45 mV at ss_hot,
-       pending), because the short removes the offset that the OTA input capacitance stored (design
-       failures, summing-node short and the OTA offset). The model code runs the calibration frames at both
-       offset limits (``ansca/model.py``); its corner parameters from block runs are not built yet.
+     - Now: project row ``ota_offset`` (offset bench: set A's zero-input residue over 3.5, 20 fixed-seed
+       samples at tt, ss_hot and ff_cold). On the extracted core, mean minus and plus 3 sigma came to -6.45
+       mV at ss_hot with the summing-node short closed during reset, and to -3.70 mV at ff_cold, the worst
+       corner, once the short was opened during reset and the bench's divisor was taken from a known 1 mV
+       input offset (design failures, summing-node short during reset). The model bench runs the
+       calibration frames at both offset limits with parameters from block runs of the corner.
    * - R2
      - A 10-bit output word covers only -1 V to +1 V, so the untrimmed offset clips the top codes of a
        full-scale tone.
@@ -163,11 +163,18 @@ marked *later* is covered by a part that is not built yet, and that part is on t
      - serious
      - The analog leaf cells (ota, bias, bootsw, comparator, capset, ladder, setsw) are drawn with wires,
        halves mirrored and sizing reasons beside the devices, and the drafting script is removed. decode
-       and phasebuf are still drafted grids; they are redrawn from gate symbols with the sequencer.
+       and phasebuf are drawn in rows from gate cells with their own symbols (inverters of three drives and
+       a delay inverter, NAND2, NAND3, NOR2, NOR3, transmission gate, multiplexer, latch, flip-flop, and up
+       and down level shifters, ``xschem/lg_*``), each gate drawn with wires and its sizing reasons. Net
+       labels remain only for phases, register clocks, enables and register outputs that fan out across
+       rows.
      - ``make compare-schematics REF=862150c``: netgen reports "Netlists match uniquely" for all seven
-       cells against the netlists before the redraw (after the offset resizing). The start-up fault patch
-       follows the redrawn bias and still fails ``bias_startup`` (30 us at ff_cold in a run of the patched
-       copy).
+       analog cells against the netlists before the redraw (after the offset resizing). The start-up fault
+       patch follows the redrawn bias and still fails ``bias_startup`` (30 us at ff_cold in a run of the
+       patched copy). ``tools/compare_schematics.sh 743806d decode phasebuf`` before the eq change reported
+       "Netlists match uniquely." with no property errors for decode (178 devices, 100 nets) and phasebuf
+       (118 devices, 68 nets). The NOR that drives eq then took trk as a third input (V7), a design change
+       with its own runs.
    * - V4
      - Each set's calibrated gain sat 0.3 % below 15/8 at tt and 0.55 % at ff_cold, and finite OTA gain
        explained only 0.03 %.
@@ -201,7 +208,9 @@ marked *later* is covered by a part that is not built yet, and that part is on t
      - The short stays, because the specification's gain rows need it. A lower offset needs larger current
        sources and sinks in the folded cascode and a new OTA layout.
      - Project row ota_offset: 5.86 mV at tt and 6.45 mV at ss_hot (3 sigma of 20 samples, CI run of
-       4b299b2), pending. The model bench prints the calibrated SFDR at plus and minus 6 mV.
+       4b299b2) while the short also closed during reset; 3.70 mV at ff_cold, the worst corner, once the
+       NOR took trk as a third input (runs outside CI). The model bench prints the calibrated SFDR at plus
+       and minus 6 mV.
    * - V8
      - The short switch opens while the next set's top plates close, so a late opening would share the
        next set's sampled charge between the summing nodes.

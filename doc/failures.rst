@@ -68,6 +68,19 @@ Summing-node short and the OTA offset
    matching the input pair accounts for about 0.9 mV of the 1.85 mV sigma, so a lower offset needs larger
    current sources and sinks in the folded cascode, which means a new OTA layout.
 
+Summing-node short during reset
+   The short was first driven by a NOR of p1 and p2 alone, so it was also closed while trk held the OTA in
+   reset. It then pulled the two inputs together against the reset switches, which tie each input to its
+   output, and the reset output carried 1.0 (tt) to 1.5 (ss_hot) times the OTA offset into the feedback
+   capacitors, against 0.6 with the short open. A 1 mV source in series with one input of the drawn core gave
+   4.41, 4.03 and 3.93 mV of zero-input residue at ss_hot, tt and ff_cold, where the offset bench assumed 2.4.
+   The NOR now takes trk as a third input, so the short is open during reset and closes in the gap after it.
+   The same source then gives 3.52, 3.60 and 3.73 mV, and the bench divides by 3.5. Taken one device group at a
+   time at ss_hot (20 samples, the other groups without mismatch), the input pair, the sinks and the sources
+   gave 1.81, 1.48 and 0.63 mV of sigma in the old bench's units, and the switches and capacitors less than
+   0.12 mV, so the OTA was left as drawn. With both changes ota_offset reads 3.70 mV at 3 sigma at ff_cold, the
+   worst corner (20 samples each at tt, ss_hot and ff_cold, outside CI).
+
 Noise bench
    The 1 Gohm DC paths of the noise bench added about 44 uV of noise. They are marked noiseless.
 
@@ -137,6 +150,19 @@ Input coupling to switched nodes
    The inn lines ran beside the CMFB plate lines aop and bop and picked up 1.3 to 1.7 fF that inp did not.
    The Metal4 bus was reordered with a vss line between the inputs and ibias, so every switched node is within
    0.3 fF of both inputs.
+
+Logic schematics
+----------------
+
+Gate symbols outside the working folder
+   xschem looks for project symbols in its working folder. Run from the repository root, every gate instance
+   in decode was netlisted as "IS MISSING" and xschem exited 10. The netlist rule runs xschem inside
+   ``xschem/``, and ``.DELETE_ON_ERROR`` keeps a partial netlist from passing the next make.
+
+Netgen pass test
+   A pass test that searched for "Netlists match uniquely" also accepted "Netlists match uniquely with
+   property errors.", which is how netgen reports a 2.2 um PMOS in place of 2 um in the transmission gate.
+   The comparison script now requires the bare line and no property errors.
 
 Product code
 ------------

@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 -40 -40 {}
+L 4 -40 -40 -40 -20 {}
+L 4 -40 -20 -25 -20 {}
+L 4 -60 0 -21.328125 0 {}
+L 4 -60 40 -40 40 {}
+L 4 -40 20 -40 40 {}
+L 4 -40 20 -25 20 {}
+L 4 45 0 60 0 {}
+L 4 -30 -30 -15 -30 {}
+L 4 -30 30 -15 30 {}
+L 4 0 -28 0 -60 {}
+L 4 0 28 0 60 {}
+A 4 40 0 5 0 360 {}
+A 4 -77.5 0 56.18051263561058 327.7243556854224 64.55128862915524 {}
+A 4 -21.07142857142857 36.78571428571428 67.06112046149408 33.26691584358777 51.53865524867743 {}
+A 4 -21.07142857142857 -36.78571428571428 67.06112046149408 275.1944289077348 51.53865524867743 {}
+B 5 -62.5 -42.5 -57.5 -37.5 {name=a dir=in}
+B 5 -62.5 -2.5 -57.5 2.5 {name=b dir=in}
+B 5 -62.5 37.5 -57.5 42.5 {name=c dir=in}
+B 5 57.5 -2.5 62.5 2.5 {name=y dir=out}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+T {a} -55 -54 0 0 0.15 0.15 {}
+T {b} -55 -14 0 0 0.15 0.15 {}
+T {c} -55 26 0 0 0.15 0.15 {}
+T {@name} 10 -50 0 0 0.2 0.2 {}
+T {@symname} 10 35 0 0 0.15 0.15 {}
