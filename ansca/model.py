@@ -33,7 +33,8 @@ TONE_CYCLES = 4091
 TONE_PHASE = 0.3
 
 # INL and DNL come from a sine-wave code histogram rather than from the transfer, so that they follow the
-# tester's own procedure and carry the noise. The sine runs just past full scale to open both end codes.
+# tester's own procedure and carry the noise. The sine runs just past the converter's full scale to open both
+# end codes.
 HISTOGRAM_SAMPLES = 131072
 HISTOGRAM_CYCLES = 65519
 HISTOGRAM_AMPLITUDE = 1.02
@@ -369,6 +370,18 @@ def tone(samples, cycles, amplitude, phase=TONE_PHASE):
     return amplitude * np.sin(2 * np.pi * cycles * np.arange(samples) / samples + phase)
 
 
+def histogram_amplitude(die, parameters, weights):
+    """Sine amplitude that runs as far past the die's own full scale as HISTOGRAM_AMPLITUDE runs past the
+    nominal one, with every set of weights. A first amplification that settles less than the later ones
+    shrinks the converted range, and a tester then raises the sine until both end codes open."""
+    ends = np.array([-FULL_SCALE, FULL_SCALE])
+    codes = convert(die, parameters, ends)
+    gains = [float(np.diff(reconstruct_codes(codes, chosen))[0]) / (2 * FULL_SCALE) for chosen in weights.values()]
+    if min(gains) <= 0:
+        raise ModelError(f"full scale converts to a span of {min(gains):.3g} times its own")
+    return HISTOGRAM_AMPLITUDE * max(1.0, 1.0 / min(gains))
+
+
 class DieFigures(NamedTuple):
     sfdr_db: float
     sndr_db: float
@@ -399,8 +412,8 @@ def die_figures(parameters, seed, histogram=True):
     noise = np.random.default_rng(NOISE_SEED + (0 if seed is None else 1 + seed))
     tone_codes = convert(die, parameters, tone(TONE_SAMPLES, TONE_CYCLES, FULL_SCALE), noise=noise)
     if histogram:
-        histogram_codes = convert(die, parameters, tone(HISTOGRAM_SAMPLES, HISTOGRAM_CYCLES, HISTOGRAM_AMPLITUDE),
-                                  noise=noise)
+        amplitude = histogram_amplitude(die, parameters, weights)
+        histogram_codes = convert(die, parameters, tone(HISTOGRAM_SAMPLES, HISTOGRAM_CYCLES, amplitude), noise=noise)
 
     figures = {}
     for name, chosen in weights.items():

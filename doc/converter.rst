@@ -11,10 +11,12 @@ Stimulus
 --------
 
 The testbench stands in for the host chip. Each signal comes from a piecewise-linear source with 0.5 ns edges
-through 100 ohm (phases and digital pins) or 50 ohm (input, 1 ns edges). The references and vcm come through
-10 ohm with 100 pF at the pin. A deck starts with 20 ns of tracking with the OTA in reset, then one
-conversion of 83.33 ns half-periods, so the first conversion tracks for 182 ns. Phases are high from the
-start of their half-period to 4 ns before its end, and early phases fall 2 ns before their phases.
+through 100 ohm (phases and digital pins) or 50 ohm (input, 1 ns edges), except in the test-mode frames, where
+the sequencer RTL drives tm and the force pins through dac bridges with 0.5 ns edges and the same 100 ohm
+(Test-mode sequencer, section Co-simulation with the converter). The references and vcm come through 10 ohm
+with 100 pF at the pin. A deck starts with 20 ns of tracking with the OTA in reset, then one conversion of
+83.33 ns half-periods, so the first conversion tracks for 182 ns. Phases are high from the start of their
+half-period to 4 ns before its end, and early phases fall 2 ns before their phases.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +28,7 @@ start of their half-period to 4 ns before its end, and early phases fall 2 ns be
      - -0.99, -0.71, -0.43, -0.15, 0.13, 0.41, 0.69, 0.97 V differential
      - d12
    * - the twelve test-mode frames
-     - zero (tm asserted), forced codes on the force pins
+     - zero (tm asserted), forced codes from the sequencer
      - 17 decisions after the forced ones
    * - power
      - 0.41 V, two full conversions at 500 kS/s
@@ -38,10 +40,11 @@ start of their half-period to 4 ns before its end, and early phases fall 2 ns be
 The first conversion of the power deck is also the DC conversion of 0.41 V (dc5), so dc5 gets no deck of its
 own. A mismatch sample skips the power deck and runs dc5 alone.
 
-A force pin is set one half-period before the phase that loads its code and released two half-periods
-later. Each decision is read from da_up/da_dn (even decisions) or db_up/db_dn (odd decisions) 40 ns after
-its register loads, and at the same time from the set's DAC switch drive (a_dp, a_dn, b_dp, b_dn). A frame
-ends 2 ns after its last decision is read.
+The sequencer launches each forced code on the clock edge one half-period before the phase that loads it and
+holds it for one clock, and its pins follow that edge by about 1.4 ns. The gain decks hold fa_en and fb_en
+high from piecewise-linear sources. Each decision is read from da_up/da_dn (even decisions) or db_up/db_dn
+(odd decisions) 40 ns after its register loads, and at the same time from the set's DAC switch drive (a_dp,
+a_dn, b_dp, b_dn). A frame ends 2 ns after its last decision is read.
 
 Figures
 -------

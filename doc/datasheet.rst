@@ -297,10 +297,17 @@ corner outside CI).
      - 528
      - 533
 
-The calibrated SFDR holds above 68 dB only while the OTA offset with pedestal stays within about 6 mV. With
-the tt parameters it falls to 69.9 dB at -6.2 mV and 64.9 dB at 6.55 mV, and the eight-sample 3 sigma of the
-model bench is 6.1 to 7.4 mV at the four corners, so the offset is the converter's yield limit (review case
-R1, on the pending list).
+The calibrated SFDR holds above 68 dB only while the OTA offset with pedestal stays within about 6 mV. The
+table above is from the CI run of commit 4b299b2, before the summing-node short was held open during reset
+and before the model took the offset as the residue over the feedback factor plus one. With both changes the
+model bench's eight-sample sigma of the offset is 1.40 mV at tt and 1.34 mV at ss_cold (runs outside CI),
+and the offset bench gives 3.70 mV at 3 sigma at the worst corner (review case R1).
+
+The planted OTA fault (the cascode-bias replicas without their triode devices) drops the OTA bench's DC gain
+at ss_hot from 80.9 to 53.1 dB and its swing gain from 74.4 to 39.7 dB. The model bench then gives a
+calibrated SFDR of 61.5 dB and an SNDR of 56.2 dB at ss_cold, below their limits, and 71.0 and 60.3 dB at
+ss_hot (runs of the patched copy outside CI), so the fault is caught at ss_cold and not at ss_hot, where the
+architecture expected it.
 
 Layout
 ------

@@ -241,6 +241,21 @@ Slew rate window
    The slew rate was first taken over 30 to 70 % of the step, which includes linear settling, and gave 69.7
    instead of 81.4 V/us at tt. It is taken over 10 to 40 %, past the switching kick.
 
+Settling time constant
+   The model bench took the OTA's time constant from the 10 % and 1 % error crossings of a 52 mV step and
+   stretched it over the 75 ns window. With the planted cascode-bias fault the step has a slow tail, and at
+   ss_hot the fit gave 27.7 ns, which predicts 6.7 % of error where the step leaves 1.96 %. The model's first
+   amplification then had a gain of 1.740 where a transistor run of the converter gave 1.844 (15 DC inputs,
+   first eight decisions, outside CI), its range shrank until the INL sine no longer reached the end codes,
+   and the bench stopped. The time constant now reproduces the step's error at the end of the window (18.9
+   ns, first-stage gain 1.827), and the INL sine is scaled to the converter's own full scale.
+
+Offset in the test-mode frames
+   The model bench divided the zero-input residue by the feedback factor to get the OTA offset, while the
+   model's frames add the reset output on Cf on top of it, so the frames carried about 1.4 times the
+   residue of the circuit. It now divides by the feedback factor plus one, which a known 1 mV input offset
+   supports (design failures, summing-node short during reset).
+
 Sequencer
 ---------
 
@@ -256,3 +271,17 @@ Queue kept between task calls
 Missing case file
    A missing case file first ended the testbench with failures = 1 and exit 0. It now stops with $fatal, so
    the bench command exits non-zero.
+
+XSPICE and the truncation tolerance
+   ngspice lowers trtol from 7 to 1 in any deck that holds an XSPICE device. The first frame deck with the
+   sequencer's co-simulation took 18,626 time points and 460 CPU-seconds against 8,863 and 230, and its late
+   codes moved. The decks set xtrtol to 7.
+
+Release of the frame set-up
+   The co-simulation wrapper released its set-up in the time step of the last falling edge of its fast
+   clock, so the sequencer's negative-edge flops saw trk unmasked and started the frame at 10 ns. The
+   release now comes half a fast period after that edge.
+
+Unknown pins before reset
+   The RTL's flip-flops are unknown in Icarus until the first reset edge, so the DAC bridges saw unknown
+   values for 50 ps. The wrapper holds its pins low while reset is asserted.

@@ -126,3 +126,77 @@ weights. It checks every estimate word of every pass against ``ansca.calibrate.e
 averaged over the repeats, within 1e-4 LSB, checks that the frames run in table order, and checks a
 single-frame run and the tm bit. The Icarus reset test (``benches/sequencer/sequencer_reset_tb.sv``) counts the
 outputs that are unknown after reset, while idle and during a pass.
+
+Co-simulation with the converter
+--------------------------------
+
+In the converter testbench this RTL drives tm and the force pins of each of the twelve test-mode frames
+through the decode's own level shifters, and it reads the converter's decision pins. Each frame deck holds
+one ngspice d_cosim instance that runs Icarus Verilog (``simulation="ivlng"``). The testbench compiles
+``rtl/sequencer.sv`` and the wrapper ``benches/converter/frame_sequencer.sv`` with ``iverilog -g2012`` into
+its run folder at every run. Icarus was chosen over Verilator (vlnggen), which this ngspice also loads,
+because it builds the image in under a second without a C++ compiler and keeps the declared port order.
+
+Every frame deck stays independent and starts the sequencer from reset. The wrapper acts as the tester
+during the first 10 ns of the deck's tracking phase, on a 10 GHz clock of its own. It holds reset for two
+clocks, shifts in the control word (tm held, the deck's frame as first slot, one repeat), starts the pass
+and waits 80 clocks while the two reciprocal gains are formed. It then hands the sequencer the converter's
+clock and trk, and the first falling edge with trk high starts the frame. The weights stay at zero, because
+the force pins do not depend on them and a single-slot run gives no valid estimates. trk is hidden from the
+sequencer during the set-up, because the armed sequencer would otherwise start the frame on the fast clock.
+The pins are held low while reset is asserted, because the flops are unknown until its first edges. The
+deck passes the frame's slot as the plusarg ``+frame``, and a missing or wrong slot stops the wrapper with
+``$fatal``, which fails the deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - signals
+     - analog side
+     - digital side
+   * - clk, trk
+     - bench sources at vddd with 0.5 ns edges
+     - adc bridge, threshold vddd/2, 0.1 ns delay
+   * - da_up, da_dn, db_up, db_dn
+     - the converter's pins
+     - the same adc bridge
+   * - tm, fa_en, fa_up, fa_dn, fb_en, fb_up, fb_dn
+     - dac bridge from 0 to vddd with 0.5 ns edges, then 100 ohm to the pin
+     - d_cosim output delay 1 ns
+
+A forced code therefore reaches its pin about 1.4 ns after the clock edge that launches it, and tm rises
+3 ns into the deck instead of being high from the start. ngspice lowers trtol from 7 to 1 in any deck that
+holds an XSPICE device, which doubled the time points of a frame deck, so the decks set ``xtrtol`` to 7 and
+keep the time-step control of the other decks.
+
+The co-simulation was run once at tt on the circuit of commit 175d6a8 and compared with the piecewise-linear
+drive that it replaced, on the same circuit. Frame ga_up took 33,096 Newton iterations and 9,083 time points
+against 32,289 and 8,863, or 2.5 % more, and 256 CPU-seconds against 230 on a loaded machine. The whole
+converter testbench took 62.3 CPU-minutes, with 153 to 216 s for each frame deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - piecewise-linear drive
+     - sequencer RTL
+   * - dc_err_cal_lsb
+     - 0.1451
+     - 0.1429
+   * - ga_test
+     - 1.874017
+     - 1.874014
+   * - gb_test
+     - 1.874006
+     - 1.874021
+   * - gain_b_phys_pct
+     - 0.0151
+     - 0.0159
+
+The DC codes and the codes of seven frames are unchanged. Frames b_dn, gb_up, gb_dn, zba_dn and ga_dn part
+from d13 to d17. Frame gb_up was rerun with both drives at reltol 1e-5, where the two agree within 1 uV in the
+first residue and in all 19 codes, and these are the codes that the co-simulation gives at the testbench's
+reltol 3e-4. At reltol 3e-4 the first residue lies 16 uV from the reference with the piecewise-linear drive
+and 11 uV with the RTL, and the difference grows by the residue gain with every amplification until a residue
+near a threshold is decided the other way. The late codes of these frames are therefore set by the testbench's
+integration error (Converter testbench, section Accuracy) and not by the RTL.

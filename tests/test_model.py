@@ -8,9 +8,9 @@ import pytest
 import ansca.model
 from ansca.calibrate import calibrate
 from ansca.model import (
-    ModelError, Parameters, amplify, calibration_frames, convert, convert_record, die_figures, draw_die, figures,
-    gain_weights, linear_weights, main, ota_transfer_from_gains, read_parameters, reconstruct_codes,
-    sampling_noise, set_coefficients, settle, tone, words,
+    HISTOGRAM_AMPLITUDE, ModelError, Parameters, amplify, calibration_frames, convert, convert_record, die_figures,
+    draw_die, figures, gain_weights, histogram_amplitude, linear_weights, main, ota_transfer_from_gains,
+    read_parameters, reconstruct_codes, sampling_noise, set_coefficients, settle, tone, words,
 )
 from ansca.measure import dc_error_lsb
 from ansca.reconstruct import LSB, VREF, Weights, reconstruct
@@ -187,6 +187,29 @@ def test_settling_known_answers():
 
     stalled = dataclasses.replace(IDEAL, time_constant=10e-9, slew_rate=10e6)
     assert settle(np.array([0.0]), np.array([1.0]), stalled)[0] == pytest.approx(0.75)
+
+
+def test_histogram_sine_follows_a_shrunk_range():
+    # 5 % left unsettled from reset: the first gain is 0.95 G, every later one 0.95 G + 0.05, so weights
+    # that fit the later amplifications convert full scale to 0.95 G/(0.95 G + 0.05) of itself
+    slow = dataclasses.replace(IDEAL, time_constant=75e-9 / math.log(20))
+    die = draw_die(slow, None)
+    span = 0.95 * 15 / 8 / (0.95 * 15 / 8 + 0.05)
+    assert histogram_amplitude(die, slow, {"linear": linear_weights(die, slow)}) == pytest.approx(
+        HISTOGRAM_AMPLITUDE / span, rel=1e-4)
+    assert histogram_amplitude(draw_die(IDEAL, None), IDEAL, {"raw": Weights.nominal()}) == pytest.approx(
+        HISTOGRAM_AMPLITUDE, rel=1e-4)
+
+    # both end codes open, where a sine of HISTOGRAM_AMPLITUDE stops short of the low one
+    found = die_figures(slow, None)
+    assert found["calibrated"].inl_lsb < 0.5
+    assert found["calibrated"].word_peak > 512
+
+
+def test_histogram_sine_with_reversed_weights_fails():
+    reversed_steps = Weights(-0.9275, 0.9275, -0.9275, 0.9275, 15 / 8, 15 / 8)
+    with pytest.raises(ModelError, match="span"):
+        histogram_amplitude(draw_die(IDEAL, None), IDEAL, {"raw": Weights.nominal(), "bad": reversed_steps})
 
 
 def test_ota_table_from_gains():

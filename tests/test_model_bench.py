@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ansca.model import Parameters
+from ansca.model import Parameters, read_parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model" / "run.py")
@@ -174,11 +174,25 @@ def test_slew_rate():
 
 
 def test_time_constant():
-    tau = 6e-9
-    values = {"time_90": 104e-9 + tau * math.log(10), "time_99": 104e-9 + tau * math.log(100)}
-    assert bench.time_constant(values) == pytest.approx(tau)
-    with pytest.raises(bench.BenchError):
-        bench.time_constant({"time_90": 120e-9, "time_99": 110e-9})
+    # 50 mV steps of either sign with exp(-75/6) of them left at the end of the window
+    left = 0.05 * math.exp(-75 / 6)
+    falling = {"start": 0.001, "final": -0.049, "window": -0.049 + left}
+    rising = {"start": -0.001, "final": 0.049, "window": 0.049 - left}
+    assert bench.time_constant(falling) == pytest.approx(6e-9)
+    assert bench.time_constant(rising) == pytest.approx(6e-9)
+
+    # an overshoot of the same size gives the same time constant
+    assert bench.time_constant({**falling, "window": -0.049 - left}) == pytest.approx(6e-9)
+
+    # three times the error is ln(3) less of window
+    slower = {**falling, "window": -0.049 + 3 * left}
+    assert bench.time_constant(slower) == pytest.approx(75e-9 / (75 / 6 - math.log(3)))
+
+
+@pytest.mark.parametrize("window", [-0.049, 0.001, 0.01])
+def test_time_constant_without_settling_fails(window):
+    with pytest.raises(bench.BenchError, match="no time constant"):
+        bench.time_constant({"start": 0.001, "final": -0.049, "window": window})
 
 
 def test_spread():
@@ -192,7 +206,7 @@ def results(offset_mv=0.0, upper=(10.0, -10.0), lower=(2.0, -2.0)):
     found = {
         "sweep": {"input_cgs": 200e-15, "input_cgd": -2e-15,
                   **sweep_values(1e4, 1e-4, tuple(value * 1.06 for value in (-1.0, -0.5, 0.0, 0.5, 1.0)))},
-        "step_small": {"time_90": 0.0, "time_99": 5e-9 * math.log(10)},
+        "step_small": {"start": 0.0, "final": -0.05, "window": -0.05 + 0.05 * math.exp(-15)},
         "step_large": {"start": 0.0, "final": -1.0, "time_10": 0.0, "time_40": 3e-9},
         "noise": {"residue_uv": 300.0},
         "offset": {"residue_mv": offset_mv},
@@ -212,7 +226,7 @@ def test_parameters_known(monkeypatch, kit):
     summing = 2 * 15e-15 + 2e-15 + 15e-15 + 0.5e-15 + 202e-15
     assert found.summing_capacitance == pytest.approx(summing)
     assert feedback == pytest.approx((15 + summing / 59e-15) / 8)
-    assert found.ota_offset == pytest.approx(5e-3 / feedback)
+    assert found.ota_offset == pytest.approx(5e-3 / (feedback + 1))
     assert found.ota_noise == pytest.approx(300e-6 / feedback)
     assert found.time_constant == pytest.approx(5e-9)
     assert found.slew_rate == pytest.approx(1e8)
@@ -222,7 +236,7 @@ def test_parameters_known(monkeypatch, kit):
     # each comparator about its own mean: sigmas of about 10.7 and 2.1 mV pooled
     upper, lower = bench.spread([10.0, -10.0] * 4, "u")[1], bench.spread([2.0, -2.0] * 4, "l")[1]
     assert found.comparator_sigma == pytest.approx(1e-3 * math.sqrt((upper**2 + lower**2) / 2))
-    assert offset_sigma == pytest.approx(bench.spread([-1.0, 1.0] * 4, "o")[1] * 1e-3 / feedback)
+    assert offset_sigma == pytest.approx(bench.spread([-1.0, 1.0] * 4, "o")[1] * 1e-3 / (feedback + 1))
 
 
 def test_parameters_offset_sign(monkeypatch, kit):
@@ -256,3 +270,14 @@ def test_parameters_missing_sample_fails(monkeypatch, kit):
     del found["comparator_3"]
     with pytest.raises(KeyError):
         bench.parameters(found, CAPSET + "\n" + CORE, HEADER.format(kit=kit), 27)
+
+
+def test_parameter_file_reads_back(monkeypatch, kit, tmp_path):
+    # the swing is the table's smaller end, so the file must keep every digit of it
+    monkeypatch.setattr(bench, "LEVELS", 5)
+    found = results()
+    found["sweep"].update(sweep_values(1e4, 0.0, (-1.0514412345, -0.5, 0.0, 0.5, 1.0537312345)))
+    parameters = bench.parameters(found, CAPSET + "\n" + CORE, HEADER.format(kit=kit), 125)[0]
+    path = tmp_path / "parameters.toml"
+    path.write_text(bench.toml(parameters))
+    assert read_parameters(path) == parameters

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Converter testbench: eight DC conversions, the twelve test-mode frames, two full conversions for
 power and two stretched-phase runs for the physical residue gains, each an independent ngspice deck.
+The sequencer RTL drives the force pins of each test-mode frame through d_cosim and Icarus Verilog.
 
 Run by signoff as a command bench; it reads SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VDDD and prints its figures as name = value.
@@ -40,6 +41,7 @@ PHASES = ("trk", "trke", "p1", "p1e", "p2", "p2e")
 PINS = ("tm", "fa_en", "fa_up", "fa_dn", "fb_en", "fb_up", "fb_dn")
 OUTPUTS = ("da_up", "da_dn", "db_up", "db_dn")
 DAC = ("xdut.a_dp", "xdut.a_dn", "xdut.b_dp", "xdut.b_dn")
+SEQUENCER_SOURCES = (ROOT / "benches" / "converter" / "frame_sequencer.sv", ROOT / "rtl" / "sequencer.sv")
 
 # reltol 3e-4 with the default trtol stays within 0.05 LSB of gear at reltol 1e-5 on the checked decks
 # (doc/converter.rst). reltol 3e-4 with trtol 20 and trapezoidal integration are faster but move codes,
@@ -88,24 +90,38 @@ def phase_intervals(starts, last_half):
     return found
 
 
-def force_intervals(start, forced):
-    """Force-pin intervals: each code is launched one half-period before the phase that loads it."""
-    found = {f"f{s}_{pin}": [] for s in "ab" for pin in ("en", "up", "dn")}
-    for index, code in enumerate(forced):
-        side = "a" if index % 2 == 0 else "b"
-        window = (start + (index + 1) * HALF, start + (index + 3) * HALF - EDGE)
-        found[f"f{side}_en"].append(window)
-        if code:
-            found[f"f{side}_{'up' if code > 0 else 'dn'}"].append(window)
-    return found
+def clock_intervals(start, stop):
+    """The converter clock, high while set A amplifies, from the first conversion's start to stop."""
+    count = int((stop - start) / (2 * HALF)) + 1
+    return [(start + 2 * index * HALF, start + (2 * index + 1) * HALF) for index in range(count)]
+
+
+def sequencer(slot, start, stop, environment):
+    """The sequencer RTL, armed for one frame slot, with the converter's clock, trk and decisions through
+    adc bridges and its tm and force pins through dac bridges at vddd."""
+    vddd = environment["vddd"]
+    inputs = ("seq_clk", "seq_trk", *OUTPUTS)
+    digital_in = " ".join(f"{name}_d" for name in inputs)
+    digital_out = " ".join(f"{name}_d" for name in PINS)
+    return [f"vseq_clk seq_clk 0 {pulses(clock_intervals(start, stop), vddd)}",
+            f"vseq_trk seq_trk 0 {pulses([(0.0, start + 2 * HALF - GAP)], vddd)}",
+            f"asequencer_in [{' '.join(inputs)}] [{digital_in}] sequencer_in",
+            f"asequencer [{digital_in}] [{digital_out}] sequencer_rtl",
+            f"asequencer_out [{digital_out}] [{' '.join(f'{name}_s' for name in PINS)}] sequencer_out",
+            f".model sequencer_in adc_bridge in_low={vddd / 2:g} in_high={vddd / 2:g} "
+            "rise_delay=0.1n fall_delay=0.1n",
+            f'.model sequencer_rtl d_cosim simulation="ivlng" delay=1n '
+            f'sim_args=["{environment["sequencer"]}" "+frame={slot}"]',
+            f".model sequencer_out dac_bridge out_low=0 out_high={vddd:g} t_rise={EDGE:g} t_fall={EDGE:g}"]
 
 
 def sample_time(start, decision):
     return start + (decision + 2) * HALF + SAMPLE
 
 
-def circuit(title, vin, signals, environment):
-    """Supplies, references, input, phase and pin sources, and the converter with its output loads."""
+def circuit(title, vin, signals, environment, driven=()):
+    """Supplies, references, input, phase and pin sources, and the converter with its output loads. The
+    pins in driven get no source here."""
     vdd, vddd = environment["vdd"], environment["vddd"]
     lines = [f"* ansca converter, {title}",
              f".include {environment['header']}",
@@ -123,8 +139,11 @@ def circuit(title, vin, signals, environment):
         level = VCM + sign * vin / 2
         lines += [f"v{name} {name}_s 0 pwl(0 {VCM} 1n {VCM} 2n {level})", f"r{name} {name}_s {name} 50"]
 
-    # phases at vdd and test-mode pins at vddd from the bench's clock generator
+    # phases at vdd, and test-mode pins at vddd where the sequencer does not drive them
     for name in PHASES + PINS:
+        if name in driven:
+            lines.append(f"r{name} {name}_s {name} 100")
+            continue
         intervals = signals.get(name, [])
         wave = pulses(intervals, vdd if name in PHASES else vddd) if intervals else "0"
         lines += [f"v{name} {name}_s 0 {wave}", f"r{name} {name}_s {name} 100"]
@@ -136,11 +155,14 @@ def circuit(title, vin, signals, environment):
 
 
 def control(saved, stop, measures):
-    return [".control", "set num_threads=1", f"option {SETTINGS}", "save " + " ".join(saved),
+    # ngspice cuts trtol from 7 to 1 in a deck that holds an XSPICE device, which doubled the time points of
+    # a frame deck, so xtrtol keeps the default of the other decks
+    return [".control", "set num_threads=1", "set xtrtol=7", f"option {SETTINGS}", "save " + " ".join(saved),
             f"tran 2n {stop:.4e}", *measures, ".endc", ".end"]
 
 
-def deck(title, vin, test_mode, forced, decisions, conversions, environment):
+def deck(title, vin, slot, decisions, conversions, environment):
+    """A DC or power deck, or with a slot the test-mode frame that the sequencer runs from that slot."""
     start = SETTLE
     starts = [start + n * 24 * HALF for n in range(conversions)]
     last_half = 23 if conversions > 1 else decisions + 1
@@ -148,9 +170,7 @@ def deck(title, vin, test_mode, forced, decisions, conversions, environment):
     stop = starts[-1] + 24 * HALF if conversions > 1 else sample_time(start, decisions - 1) + 2e-9
 
     signals = phase_intervals(starts, last_half)
-    if test_mode:
-        signals |= force_intervals(start, forced)
-        signals["tm"] = [(0.0, stop)]
+    test_mode = slot is not None
 
     measures = []
     for decision in range(decisions):
@@ -165,7 +185,10 @@ def deck(title, vin, test_mode, forced, decisions, conversions, environment):
             measures.append(f"meas tran i_{source} avg i({source}) {window}")
 
     saved = [*OUTPUTS, *DAC, "vvdd#branch", "vvddd#branch", "vrefp#branch", "vrefn#branch", "vvcm#branch"]
-    return "\n".join(circuit(title, vin, signals, environment) + control(saved, stop, measures)) + "\n"
+    lines = circuit(title, vin, signals, environment, PINS if test_mode else ())
+    if test_mode:
+        lines += sequencer(slot, start, stop, environment)
+    return "\n".join(lines + control(saved, stop, measures)) + "\n"
 
 
 def gain_deck(title, vin, environment):
@@ -238,16 +261,17 @@ def plan(environment, sample=False):
 
     # the power deck is the longest, so it starts first
     if not sample:
-        text = deck("two conversions for power", POWER_INPUT, False, (), DC_DECISIONS, 2, environment)
+        text = deck("two conversions for power", POWER_INPUT, None, DC_DECISIONS, 2, environment)
         jobs["power"] = Job("power", POWER_INPUT, text, DC_DECISIONS)
     for index, volts in enumerate(DC_INPUTS):
         # the power deck's first conversion is this input's dc conversion
         if volts != POWER_INPUT or sample:
-            text = deck(f"dc input {volts:+.2f} V", volts, False, (), DC_DECISIONS, 1, environment)
+            text = deck(f"dc input {volts:+.2f} V", volts, None, DC_DECISIONS, 1, environment)
             jobs[f"dc{index}"] = Job("dc", volts, text, DC_DECISIONS)
-    for name, forced in FRAMES.items():
+    # the sequencer's frame slots are in the order of the frame table
+    for slot, (name, forced) in enumerate(FRAMES.items()):
         decisions = len(forced) + RESIDUE_DECISIONS
-        text = deck(f"test-mode frame {name}", 0.0, True, forced, decisions, 1, environment)
+        text = deck(f"test-mode frame {name}", 0.0, slot, decisions, 1, environment)
         jobs[name] = Job("frame", 0.0, text, decisions)
 
     # a mismatch sample judges only the calibrated DC error, so it skips power and the physical gains
@@ -257,13 +281,30 @@ def plan(environment, sample=False):
     return jobs
 
 
+def build_sequencer(folder):
+    """Compiles the sequencer and its set-up wrapper for d_cosim, into the run folder."""
+    image = folder / "frame_sequencer.vvp"
+    try:
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SEQUENCER_SOURCES)],
+                              capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError("iverilog must be on PATH for the sequencer's co-simulation") from None
+    (folder / "iverilog.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not image.is_file():
+        raise BenchError(f"iverilog failed on the sequencer, see {folder / 'iverilog.log'}")
+    return image
+
+
 def simulate(name, text, folder):
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
     (work / "frame.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "frame.sp"], cwd=work, capture_output=True, text=True)
-    (work / "frame.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^error|failed|timestep too small", done.stdout + done.stderr):
+    log = done.stdout + done.stderr
+    (work / "frame.log").write_text(log)
+
+    # a $fatal of the sequencer's wrapper stops only the Verilog side, so its message fails the deck
+    if done.returncode != 0 or re.search(r"(?im)^error|failed|fatal|timestep too small", log):
         raise BenchError(f"ngspice failed on {name}, see {work / 'frame.log'}")
     values = {key: float(value) for key, value in re.findall(r"(?m)^(\w+)\s+=\s+([-+0-9.eE]+)", done.stdout)}
     return name, values
@@ -302,6 +343,8 @@ def main():
         "temperature": float(os.environ["SIGNOFF_TEMP"]),
     }
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/converter")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    environment["sequencer"] = build_sequencer(folder)
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     jobs = plan(environment, sample)
 

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from ansca.model import (  # noqa: E402
-    CF_UNITS, CS_UNITS, UNIT_AREA_UM2, UNIT_CAPACITANCE, ModelError, Parameters, figures,
+    CF_UNITS, CS_UNITS, SETTLING_WINDOW, UNIT_AREA_UM2, UNIT_CAPACITANCE, ModelError, Parameters, figures,
 )
 
 VREF = 1.06
@@ -235,7 +235,8 @@ def step_deck(environment, reference):
         "trkb": [(0, 0), (TRACK_END + 2e-9, 0), (TRACK_END + 2.5e-9, "{vdd}")],
         "amp": [(0, 0), (AMPLIFY, 0), (AMPLIFY + 0.5e-9, "{vdd}")],
         "ampb": [(0, "{vdd}"), (AMPLIFY, "{vdd}"), (AMPLIFY + 0.5e-9, 0)],
-        "eq": [(0, "{vdd}"), (AMPLIFY - 0.2e-9, "{vdd}"), (AMPLIFY + 0.3e-9, 0)],
+        "eq": [(0, 0), (TRACK_END + 2e-9, 0), (TRACK_END + 2.5e-9, "{vdd}"), (AMPLIFY - 0.2e-9, "{vdd}"),
+               (AMPLIFY + 0.3e-9, 0)],
     }
     lines = [
         f"* ansca model bench, dac step of {reference:g} V reference",
@@ -267,8 +268,9 @@ def step_deck(environment, reference):
         "let residue = v(outp) - v(outn)",
         f"meas tran start find residue at={AMPLIFY * 1e9:.2f}n",
         f"meas tran final find residue at={(STEP_STOP - 1e-9) * 1e9:.2f}n",
+        f"meas tran window find residue at={(AMPLIFY + SETTLING_WINDOW) * 1e9:.2f}n",
     ]
-    for percent in (10, 40, 90, 99):
+    for percent in (10, 40):
         lines += [f"let level_{percent} = start + {percent / 100} * (final - start)",
                   f"meas tran time_{percent} when residue=$&level_{percent} cross=1"]
     lines += [".endc", ".end"]
@@ -284,7 +286,7 @@ def plan(environment):
     jobs = {
         "sweep": (sweep_deck(environment), SWEEP_MEASURES),
         "step_large": (step_deck(environment, LARGE_REFERENCE), ["start", "final", "time_10", "time_40"]),
-        "step_small": (step_deck(environment, SMALL_REFERENCE), ["start", "final", "time_90", "time_99"]),
+        "step_small": (step_deck(environment, SMALL_REFERENCE), ["start", "final", "window"]),
         "noise": (wrap("ansca model bench, noise", environment["header"], environment["netlist"],
                        "benches/noise.sp"), ["residue_uv"]),
     }
@@ -351,11 +353,16 @@ def slew_rate(values):
 
 
 def time_constant(values):
-    """Linear settling time constant from the small step's 10 % and 1 % error crossings."""
-    time = values["time_99"] - values["time_90"]
-    if time <= 0:
-        raise BenchError(f"small step gives no time constant ({time} s from 10 % to 1 % error)")
-    return time / math.log(10)
+    """Linear settling time constant that leaves the small step's error at the end of the settling window.
+
+    The model uses the time constant only to find that error, so it is taken there. A fit to earlier
+    crossings stretches a slow tail, or a fast start, over the whole window. An overshoot counts by its size.
+    """
+    step = values["final"] - values["start"]
+    error = abs(values["final"] - values["window"])
+    if step == 0 or not 0 < error < abs(step):
+        raise BenchError(f"small step gives no time constant ({error} V left of a {step} V step)")
+    return SETTLING_WINDOW / math.log(abs(step) / error)
 
 
 def spread(samples, what):
@@ -387,7 +394,9 @@ def parameters(results, netlist, header, temperature):
 
     # the model holds one ota offset for every seed, so it gets the nominal one, and review case R1 puts
     # the offset at either limit; the samples give its sigma for the record
-    offset = results["offset"]["residue_mv"] * 1e-3 / feedback
+    # The reset output left on Cf adds about one more offset to the zero-input residue (3.5 to 3.7 times
+    # the offset in the offset bench with feedback near 2.55), which the model's frames add as well.
+    offset = results["offset"]["residue_mv"] * 1e-3 / (feedback + 1)
     _, residue_sigma = spread([results[f"offset_{seed}"]["residue_mv"] for seed in MISMATCH_SEEDS], "ota offset")
 
     # each comparator about its own mean, the two pooled
@@ -411,7 +420,7 @@ def parameters(results, netlist, header, temperature):
         "ota_noise": results["noise"]["residue_uv"] * 1e-6 / feedback,
         "temperature": temperature,
     }
-    return Parameters.from_mapping(found), feedback, residue_sigma * 1e-3 / feedback
+    return Parameters.from_mapping(found), feedback, residue_sigma * 1e-3 / (feedback + 1)
 
 
 def toml(found):
@@ -419,7 +428,7 @@ def toml(found):
     lines = []
     for name, value in found.__dict__.items():
         if name == "ota_transfer":
-            pairs = ", ".join(f"[{output:.6g}, {needed:.6e}]" for output, needed in value)
+            pairs = ", ".join(f"[{output!r}, {needed!r}]" for output, needed in value)
             lines.append(f"{name} = [{pairs}]")
         else:
             lines.append(f"{name} = {value!r}")

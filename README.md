@@ -94,7 +94,7 @@ make sequencer      # the sequencer's Verilator testbench and Icarus reset test
 | `make sequencer` | builds and runs the sequencer's Verilator testbench and Icarus reset test |
 | `python3 flow/run.py` | takes the sequencer through the stock OpenROAD flow at the slow and fast corners (about 90 CPU-minutes) |
 | `make crossings` | runs each block's shortest bench at the crossings and writes `doc/crossings.rst` |
-| `make compare-schematics REF=commit` | netgen of each analog leaf cell against its netlist at an earlier commit |
+| `make compare-schematics REF=commit` | netgen of each leaf cell against its netlist at an earlier commit |
 
 `bash .ci/run` is what CI runs: it builds the netlists and the layout, runs `make test`, then `signoff run`
 on each configuration in `signoff/` (`ansca.toml` of kind models, `mdac_core.toml` of kind analog for the
@@ -108,10 +108,10 @@ drawn core), prints `signoff/pending` and its own CPU time.
 | xschem | netlists the leaf cells (`make netlists`) |
 | Magic 8.3 | draws the OTA and the MDAC core from `layout/*.tcl` with the kit's device generators |
 | KLayout, netgen | DRC and LVS inside signoff; netgen also in `make compare-schematics` |
-| ngspice 45 | every simulation, with the kit's PSP and r3_cmc OSDI models |
+| ngspice 45 | every simulation, with the kit's PSP and r3_cmc OSDI models, and XSPICE's d_cosim with its Icarus library (ivlng) for the sequencer in the converter's frames |
 | IHP SG13G2 PDK | in `$PDK_ROOT/ihp-sg13g2` |
 | Python 3.11, numpy, pytest | the product code in `ansca/` and its tests |
-| Verilator 5, Icarus Verilog 13 | the sequencer's testbench and reset test |
+| Verilator 5, Icarus Verilog 13 | the sequencer's testbench and reset test; Icarus (with libvvp) also runs the sequencer inside the converter's frame decks |
 | Yosys (read_slang), OpenROAD-flow-scripts | the sequencer's flow in `flow/`, outside CI |
 
 The product code needs only numpy. scipy was not needed by any of it, so it is not installed.
@@ -126,7 +126,7 @@ folder) draw the datasheet's plots and need matplotlib, and
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf cells: bootsw, ota, capset, setsw, phasebuf, comparator, ladder, decode, bias |
+| `xschem/` | leaf cells: bootsw, ota, capset, setsw, phasebuf, comparator, ladder, decode, bias, and the gate cells (`lg_*`) that decode and phasebuf are drawn from |
 | `spice/` | upper levels: mdac_core, mdac, subadc, ansca |
 | `layout/` | Magic scripts of the drawn blocks: ota and mdac_core |
 | `benches/` | ngspice testbenches, the command testbenches of the converter, the model and the sequencer, and the crossing corners |
