@@ -508,9 +508,9 @@ from one whole ``signoff run``), and the number of runs that CI makes of it.
      - 1, and 1 for the frame-order fault
      - 1
    * - model (block runs and the behavioural model)
-     - 2.1 to 2.8 min
-     - 4
-     - 10
+     - 2.1 to 3.0 min
+     - 4, and 4 for the OTA fault
+     - 20
    * - flow (stock OpenROAD flow of the sequencer, slow and fast corners)
      - 89 min under load, 50 min of wall time on 2 threads
      - none, not in the configuration
@@ -548,7 +548,10 @@ from one whole ``signoff run``), and the number of runs that CI makes of it.
      - 1
      - 1
 
-The whole of .ci/run took 615 CPU-minutes in the CI run of commit 4b299b2 (88 minutes on 8 cores), against
-the 200 of the budget, and 705 in the CI run of commit a05abda before KLU. The converter is the whole excess.
-In the CI run of 4b299b2, with seven converter runs sharing 8 cores, the converter printed 77.1 to 88.9
-CPU-minutes a corner and 74.9 to 75.3 for each mismatch sample, and the model bench 2.4 to 2.8.
+The whole of .ci/run took 629 CPU-minutes in the CI run of commit 8dc5c68 (85 minutes on 8 cores), against
+the 200 of the budget, 615 in the CI run of commit 4b299b2 and 705 in the CI run of commit a05abda before
+KLU. The converter is the whole excess. In the CI run of 8dc5c68, with seven converter runs sharing 8 cores,
+the converter printed 76.4 to 88.5 CPU-minutes a corner and 74.3 to 75.6 for each mismatch sample, with the
+sequencer's co-simulation in its frames, and the model bench 2.8 to 3.0. The three planted faults of the
+converter's configuration took 221 s of wall time together, most of it the model bench at four corners for
+the OTA fault.

@@ -38,7 +38,7 @@ untrimmed offset never clips a full-scale input. The offset D_s(0) is left in.
 Performance
 -----------
 
-Every figure below is from the CI run of commit 4b299b2, with the offset untrimmed. "Transistors" figures come
+Every figure below is from the CI run of commit 8dc5c68, with the offset untrimmed. "Transistors" figures come
 from the whole converter in ngspice with the extracted MDAC core, "schematic" from block benches, and "model"
 from the behavioural model fed by block runs of the same corner. DC error, INL and DNL are endpoint corrected.
 
@@ -54,52 +54,52 @@ from the behavioural model fed by block runs of the same corner. DC error, INL a
      - source
    * - DC error, eight inputs, LSB
      - nominal
-     - 0.30
-     - 0.21
+     - 0.18
+     - 0.19
      - 0.21
      - 0.19
      - transistors
    * - DC error, eight inputs, LSB
      - calibrated
-     - 0.145
-     - 0.060
-     - 0.123
-     - 0.049
+     - 0.064
+     - 0.069
+     - 0.072
+     - 0.108
      - transistors
    * - DC error, three mismatch samples at tt, LSB
      - calibrated
-     - 0.033, 0.073, 0.097
+     - 0.086, 0.084, 0.042
      -
      -
      -
      - transistors
    * - INL, worst of ten seeds, LSB
      - nominal / calibrated
-     - 0.43 / 0.16
-     - 0.44 / 0.18
-     - 0.45 / 0.19
-     - 0.44 / 0.18
+     - 0.43 / 0.14
+     - 0.47 / 0.15
+     - 0.42 / 0.18
+     - 0.44 / 0.19
      - model
    * - DNL, worst of ten seeds, LSB
      - nominal / calibrated
-     - 0.41 / 0.22
-     - 0.41 / 0.24
-     - 0.42 / 0.20
-     - 0.39 / 0.23
+     - 0.37 / 0.21
+     - 0.41 / 0.23
+     - 0.38 / 0.23
+     - 0.30 / 0.22
      - model
    * - SFDR, full-scale tone near Nyquist, worst of ten seeds, dB
      - nominal / calibrated
-     - 73.6 / 83.0
-     - 72.9 / 85.8
-     - 73.9 / 83.8
-     - 74.0 / 85.9
+     - 73.6 / 86.1
+     - 72.0 / 85.8
+     - 73.3 / 83.8
+     - 73.1 / 84.4
      - model
    * - SNDR, the same, dB
      - nominal / calibrated
-     - 60.9 / 61.4
-     - 60.6 / 61.0
-     - 61.0 / 61.5
-     - 61.0 / 61.5
+     - 60.9 / 61.3
+     - 60.5 / 61.0
+     - 60.9 / 61.5
+     - 60.9 / 61.5
      - model
    * - input-referred noise, mV rms
      - any
@@ -255,8 +255,7 @@ fixed-seed samples of the offset and comparator benches give the mismatch sigmas
 matching is the kit's coefficient, and the summing-node capacitance is the drawn wiring plus the input pair's
 gate capacitance. The model converts with nominal and with calibrated weights (ten damped passes on its own
 test-mode frames) and reports the worst seed. The figures below are model figures, from the model bench in
-the CI run of commit 4b299b2 (the same figures came from ``signoff sim signoff/ansca.toml model`` at each
-corner outside CI).
+the CI run of commit 8dc5c68.
 
 .. list-table::
    :header-rows: 1
@@ -267,41 +266,39 @@ corner outside CI).
      - ss_cold
      - ff_cold
    * - SFDR, calibrated / raw, dB
-     - 83.0 / 73.6
-     - 85.8 / 72.9
-     - 83.8 / 73.9
-     - 85.9 / 74.0
+     - 86.1 / 73.6
+     - 85.8 / 72.0
+     - 83.8 / 73.3
+     - 84.4 / 73.1
    * - SNDR, calibrated / raw, dB
-     - 61.4 / 60.9
-     - 61.0 / 60.6
-     - 61.5 / 61.0
-     - 61.5 / 61.0
+     - 61.3 / 60.9
+     - 61.0 / 60.5
+     - 61.5 / 60.9
+     - 61.5 / 60.9
    * - INL, calibrated / raw, LSB
-     - 0.16 / 0.43
-     - 0.18 / 0.44
-     - 0.19 / 0.45
-     - 0.18 / 0.44
+     - 0.14 / 0.43
+     - 0.15 / 0.47
+     - 0.18 / 0.42
+     - 0.19 / 0.44
    * - DNL, calibrated / raw, LSB
-     - 0.22 / 0.41
-     - 0.24 / 0.41
-     - 0.20 / 0.42
-     - 0.23 / 0.39
+     - 0.21 / 0.37
+     - 0.23 / 0.41
+     - 0.23 / 0.38
+     - 0.22 / 0.30
    * - calibrated SFDR at +6 / -6 mV of OTA offset, dB
-     - 75.3 / 75.9
-     - 80.0 / 80.6
-     - 75.5 / 75.6
-     - 72.0 / 72.3
+     - 75.2 / 75.5
+     - 78.9 / 78.6
+     - 75.2 / 75.2
+     - 71.7 / 71.6
    * - largest output word, LSB
      - 529
-     - 526
+     - 525
      - 528
-     - 533
+     - 532
 
 The calibrated SFDR holds above 68 dB only while the OTA offset with pedestal stays within about 6 mV. The
-table above is from the CI run of commit 4b299b2, before the summing-node short was held open during reset
-and before the model took the offset as the residue over the feedback factor plus one. With both changes the
-model bench's eight-sample sigma of the offset is 1.40 mV at tt and 1.34 mV at ss_cold (runs outside CI),
-and the offset bench gives 3.70 mV at 3 sigma at the worst corner (review case R1).
+model bench's eight-sample sigma of the offset is 1.34 to 1.41 mV over the corners, and the offset bench
+gives 3.70 mV at 3 sigma at ff_cold, the worst corner (review case R1, same CI run).
 
 The planted OTA fault (the cascode-bias replicas without their triode devices) drops the OTA bench's DC gain
 at ss_hot from 80.9 to 53.1 dB and its swing gain from 74.4 to 39.7 dB. The model bench then gives a
