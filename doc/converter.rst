@@ -456,6 +456,122 @@ schematic-core table misses the check there (pending as converter_accuracy). Bef
 the same settings missed on the extracted core at ss_cold (gb_dn by 0.089 LSB and dc7 by its last
 decision), and trtol 4 met the check there at 20 to 35 % more CPU time.
 
+Once the summing-node short was held open during reset and the sequencer RTL drove the frames, the extracted
+core was checked once more on the same four decks, written by the testbench of commit 8dc5c68 from the
+corner netlists of its CI run and run outside CI, five at a time beside other simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - corner
+     - codes equal
+     - value, mV
+     - reference, mV
+     - difference, LSB
+     - CPU s
+     - reference CPU s
+   * - dc0
+     - tt
+     - yes
+     - -990.002
+     - -990.002
+     - +0.000
+     - 163
+     - 558
+   * - dc7
+     - tt
+     - yes
+     - 969.892
+     - 969.892
+     - +0.000
+     - 167
+     - 536
+   * - a_up
+     - tt
+     - to d15
+     - -926.733
+     - -926.751
+     - +0.009
+     - 251
+     - 816
+   * - gb_dn
+     - tt
+     - to d14
+     - 809.892
+     - 809.902
+     - -0.005
+     - 264
+     - 852
+   * - dc0
+     - ss_cold
+     - yes
+     - -989.511
+     - -989.511
+     - +0.000
+     - 170
+     - 557
+   * - dc7
+     - ss_cold
+     - yes
+     - 969.892
+     - 969.892
+     - +0.000
+     - 162
+     - 563
+   * - a_up
+     - ss_cold
+     - yes
+     - -926.321
+     - -926.321
+     - +0.000
+     - 236
+     - 822
+   * - gb_dn
+     - ss_cold
+     - to d17
+     - 810.322
+     - 810.301
+     - +0.011
+     - 254
+     - 822
+   * - dc0
+     - ff_cold
+     - yes
+     - -990.170
+     - -990.170
+     - +0.000
+     - 181
+     - 558
+   * - dc7
+     - ff_cold
+     - yes
+     - 969.892
+     - 969.892
+     - +0.000
+     - 174
+     - 544
+   * - a_up
+     - ff_cold
+     - yes
+     - -927.136
+     - -927.136
+     - +0.000
+     - 279
+     - 859
+   * - gb_dn
+     - ff_cold
+     - yes
+     - 809.155
+     - 809.155
+     - +0.000
+     - 288
+     - 902
+
+Every value lies within 0.011 LSB of its reference, and the DC decks keep all their codes. The codes of a_up
+and gb_dn at tt and of gb_dn at ss_cold part after d14 to d17, so the check of identical codes is still
+missed on three frames (pending as converter_accuracy). The schematic core was not rerun.
+
 CPU time
 --------
 
