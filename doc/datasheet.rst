@@ -117,7 +117,9 @@ from the behavioural model fed by block runs of the same corner. DC error, INL a
      - transistors
 
 The power at corners other than tt comes from the converter testbench's power deck of the same run; the
-specification bounds it at tt only. ``doc/plots/dc_error_tt.png`` shows the DC error at tt with both sets of
+specification bounds it at tt only. Three mismatch samples at ff_cold, the worst corner for the calibrated DC
+error, gave 0.123, 0.058 and 0.097 LSB calibrated (0.103, 0.202 and 0.140 nominal) in runs of the converter
+testbench outside CI on the circuit of commit 50bb760, with piecewise-linear drive of the frames. ``doc/plots/dc_error_tt.png`` shows the DC error at tt with both sets of
 weights (``tools/plot_dc.py`` on the run's decision record), ``doc/plots/spectrum_tt.png`` and
 ``doc/plots/inl_tt.png`` the model's spectrum and INL at tt for the seed with the lowest calibrated SFDR
 (``tools/plot_model.py`` on the run's model parameters), and ``doc/plots/settle_tt.png`` the settling steps
