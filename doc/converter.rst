@@ -628,7 +628,7 @@ from one whole ``signoff run``), and the number of runs that CI makes of it.
      - 4, and 4 for the OTA fault
      - 20
    * - flow (stock OpenROAD flow of the sequencer, slow and fast corners)
-     - 89 min under load, 50 min of wall time on 2 threads
+     - 89 to 100 min under load, 50 to 56 min of wall time on 2 threads
      - none, not in the configuration
      - 0
    * - settle

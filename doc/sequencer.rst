@@ -127,6 +127,35 @@ averaged over the repeats, within 1e-4 LSB, checks that the frames run in table 
 single-frame run and the tm bit. The Icarus reset test (``benches/sequencer/sequencer_reset_tb.sv``) counts the
 outputs that are unknown after reset, while idle and during a pass.
 
+Flow
+----
+
+``flow/run.py`` takes the RTL through the kit's stock OpenROAD flow (Yosys with read_slang, placement, clock
+tree, global and detailed routing, fill) with both library corners in every repair, then times the routed
+block in OpenROAD at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5 % derate, and counts
+routing DRC, KLayout DRC, antenna and electrical violations. The kit's whole-chip density rules are reported
+apart from the violations. ``doc/plots/sequencer_layout.png`` shows the routed
+block. One run of the script of commit 8dc5c68 outside CI gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - violations (routing DRC, KLayout DRC, antenna, electrical)
+     - 0
+   * - setup slack, slow / fast, ns
+     - 48.1 / 49.1
+   * - hold slack, slow / fast, ns
+     - 0.332 / 0.105
+   * - density rules failed (reported apart)
+     - 13
+   * - CPU time, min
+     - 100, with 56 minutes of wall time on 2 threads
+
+The flow is not in the sign-off configuration, because that time does not fit beside the converter testbench
+in CI, so its three rows stay on the pending list.
+
 Co-simulation with the converter
 --------------------------------
 
