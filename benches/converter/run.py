@@ -96,15 +96,15 @@ def clock_intervals(start, stop):
     return [(start + 2 * index * HALF, start + (2 * index + 1) * HALF) for index in range(count)]
 
 
-def sequencer(slot, start, stop, environment):
-    """The sequencer RTL, armed for one frame slot, with the converter's clock, trk and decisions through
-    adc bridges and its tm and force pins through dac bridges at vddd."""
+def sequencer(slot, trk, start, stop, environment):
+    """The sequencer RTL, armed for one frame slot, with the converter's clock, trk (its intervals) and
+    decisions through adc bridges and its tm and force pins through dac bridges at vddd."""
     vddd = environment["vddd"]
     inputs = ("seq_clk", "seq_trk", *OUTPUTS)
     digital_in = " ".join(f"{name}_d" for name in inputs)
     digital_out = " ".join(f"{name}_d" for name in PINS)
     return [f"vseq_clk seq_clk 0 {pulses(clock_intervals(start, stop), vddd)}",
-            f"vseq_trk seq_trk 0 {pulses([(0.0, start + 2 * HALF - GAP)], vddd)}",
+            f"vseq_trk seq_trk 0 {pulses(trk, vddd)}",
             f"asequencer_in [{' '.join(inputs)}] [{digital_in}] sequencer_in",
             f"asequencer [{digital_in}] [{digital_out}] sequencer_rtl",
             f"asequencer_out [{digital_out}] [{' '.join(f'{name}_s' for name in PINS)}] sequencer_out",
@@ -187,7 +187,7 @@ def deck(title, vin, slot, decisions, conversions, environment):
     saved = [*OUTPUTS, *DAC, "vvdd#branch", "vvddd#branch", "vrefp#branch", "vrefn#branch", "vvcm#branch"]
     lines = circuit(title, vin, signals, environment, PINS if test_mode else ())
     if test_mode:
-        lines += sequencer(slot, start, stop, environment)
+        lines += sequencer(slot, signals["trk"], start, stop, environment)
     return "\n".join(lines + control(saved, stop, measures)) + "\n"
 
 

@@ -396,7 +396,8 @@ def parameters(results, netlist, header, temperature):
     # the offset at either limit; the samples give its sigma for the record
     # The reset output left on Cf adds about one more offset to the zero-input residue (3.5 to 3.7 times
     # the offset in the offset bench with feedback near 2.55), which the model's frames add as well.
-    offset = results["offset"]["residue_mv"] * 1e-3 / (feedback + 1)
+    frame_factor = feedback + 1
+    offset = results["offset"]["residue_mv"] * 1e-3 / frame_factor
     _, residue_sigma = spread([results[f"offset_{seed}"]["residue_mv"] for seed in MISMATCH_SEEDS], "ota offset")
 
     # each comparator about its own mean, the two pooled
@@ -420,7 +421,7 @@ def parameters(results, netlist, header, temperature):
         "ota_noise": results["noise"]["residue_uv"] * 1e-6 / feedback,
         "temperature": temperature,
     }
-    return Parameters.from_mapping(found), feedback, residue_sigma * 1e-3 / (feedback + 1)
+    return Parameters.from_mapping(found), feedback, residue_sigma * 1e-3 / frame_factor
 
 
 def toml(found):
