@@ -32,7 +32,7 @@ clean:
 # signoff sim exits non-zero while rows of the converter are pending, so the record and the
 # printed figures decide whether the converter ran
 CONVERTER_RUN := build/signoff/ansca.sim.converter/spec/converter/tt
-converter: netlists
+converter: netlists layout
 	rm -rf $(CONVERTER_RUN)
 	-signoff sim signoff/ansca.toml converter --corner tt --samples 0 >build/converter.log 2>&1
 	@test -s $(CONVERTER_RUN)/record.txt || { cat build/converter.log; echo "no decision record"; exit 1; }
@@ -47,7 +47,7 @@ model: netlists layout
 sequencer:
 	$(PYTHON) benches/sequencer/run.py
 
-crossings: netlists
+crossings: netlists layout
 	$(PYTHON) tools/crossings.py
 
 # netgen against the netlists of an earlier commit, for example make compare-schematics REF=862150c
