@@ -7,13 +7,17 @@ from pathlib import Path
 from .calibrate import KEEP, PASSES, damped, normalize
 from .reconstruct import Weights
 
-# sequencer words: signed 32-bit, 28 fraction bits, in the order of Weights
-WORD_BITS = 32
-FRACTION_BITS = 28
+# sequencer words: signed 24-bit, 20 fraction bits, in the order of Weights
+WORD_BITS = 24
+FRACTION_BITS = 20
+HEX_DIGITS = WORD_BITS // 4
 CONTROL_BITS = 16
 MAX_REPEATS = 64
 FRAME_SLOTS = 12
-HEX_WORD = re.compile(r"[0-9a-fA-F]{8}")
+HEX_WORD = re.compile(rf"[0-9a-fA-F]{{{HEX_DIGITS}}}")
+
+# reciprocals 1/ga, 1/gb and 1/N: unsigned 28-bit fractions
+INVERSE_BITS = 28
 
 
 # screening windows on the final weights. Capacitor matching moves a gain by about 0.03 % (one sigma) and
@@ -55,6 +59,24 @@ def quantized(weights):
     return Weights._make(from_word(to_word(value)) for value in weights)
 
 
+def to_inverse(value):
+    """A reciprocal as loaded. 1/N of 1 is loaded as the largest fraction, 2^-28 short of 1."""
+    if not (math.isfinite(value) and 0 < value <= 1):
+        raise WordError(f"cannot load {value} as a reciprocal, which must lie above 0 and at most 1")
+    return min(round(value * (1 << INVERSE_BITS)), (1 << INVERSE_BITS) - 1)
+
+
+def inverse_words(weights, repeats):
+    """1/ga, 1/gb and 1/N as loaded, from the gains the sequencer holds."""
+    held = quantized(weights)
+    if not 1 <= repeats <= MAX_REPEATS:
+        raise WordError(f"repeat count {repeats} is outside 1 to {MAX_REPEATS}")
+    for name in ("ga", "gb"):
+        if not getattr(held, name) > 1:
+            raise WordError(f"{name} = {getattr(held, name)} must lie above 1, because the sequencer takes its reciprocal")
+    return [to_inverse(1 / held.ga), to_inverse(1 / held.gb), to_inverse(1 / repeats)]
+
+
 def control_word(repeats, first_frame=0, test_mode=False):
     if not 1 <= repeats <= MAX_REPEATS:
         raise WordError(f"repeat count {repeats} is outside 1 to {MAX_REPEATS}")
@@ -64,14 +86,22 @@ def control_word(repeats, first_frame=0, test_mode=False):
 
 
 def load_bits(weights, repeats, first_frame=0, test_mode=False):
-    """Bits for sdi in shift order: each weight msb first, then the control word."""
+    """Bits for sdi in shift order, each word msb first: the four steps, 1/ga, 1/gb, 1/N, the control word."""
     bits = []
-    for value in weights:
+    for value in weights[:4]:
         word = to_word(value)
         bits += [(word >> index) & 1 for index in reversed(range(WORD_BITS))]
+    for word in inverse_words(weights, repeats):
+        bits += [(word >> index) & 1 for index in reversed(range(INVERSE_BITS))]
     control = control_word(repeats, first_frame, test_mode)
     bits += [(control >> index) & 1 for index in reversed(range(CONTROL_BITS))]
     return bits
+
+
+def load_words(weights, repeats):
+    """The four steps and 1/ga, 1/gb, 1/N as hexadecimal words, in load order."""
+    steps = [f"{to_word(value):0{HEX_DIGITS}x}" for value in weights[:4]]
+    return steps + [f"{word:0{INVERSE_BITS // 4}x}" for word in inverse_words(weights, repeats)]
 
 
 def parse_words(text, source="words"):
@@ -82,7 +112,7 @@ def parse_words(text, source="words"):
         if not tokens:
             continue
         if len(tokens) != len(Weights._fields) or not all(HEX_WORD.fullmatch(token) for token in tokens):
-            raise WordError(f"{source}, line {number}: expected six 8-digit hexadecimal words, got '{line.strip()}'")
+            raise WordError(f"{source}, line {number}: expected six {HEX_DIGITS}-digit hexadecimal words, got '{line.strip()}'")
         passes.append(Weights._make(from_word(int(token, 16)) for token in tokens))
     if not passes:
         raise WordError(f"{source}: no words")
@@ -110,9 +140,11 @@ def main(argv=None):
         description="Coefficients from the sequencer's shifted-out words, and the weights to load for the next pass.",
     )
     parser.add_argument("words", help="file with one line of six hexadecimal words per pass")
+    parser.add_argument("--repeats", type=int, default=MAX_REPEATS, help="repeat count N of the next pass")
     arguments = parser.parse_args(argv)
 
     try:
+        control_word(arguments.repeats)
         passes = parse_words(Path(arguments.words).read_text(), arguments.words)
     except (OSError, WordError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -127,6 +159,12 @@ def main(argv=None):
         print(f"next {name} = {value:.9f}")
     if len(passes) != PASSES:
         print(f"note: {len(passes)} passes read, the procedure runs {PASSES}")
+
+    # gains at or below 1 have no reciprocal to load, and miss their windows anyway
+    try:
+        print(f"load = {' '.join(load_words(weights, arguments.repeats))}")
+    except WordError as error:
+        print(f"note: nothing to load, {error}")
 
     # a die is screened on the weights it would be loaded with
     misses = screen(weights)

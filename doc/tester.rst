@@ -51,28 +51,32 @@ normal conversion on the next tracking window. No analog setting changes between
 Frame counts and averaging
 --------------------------
 
-A pass runs the twelve frames in the order of the frame table, each N times in a row, with N set by the
+A pass runs the twelve frames in the order of the frame table, each N times, with N set by the
 control word (1 to 64). The residues are noise limited: the converter's input-referred noise is about
 0.2 mV rms, and averaging 64 frames brings it to about 25 uV, about 1/80 LSB of 2 V/1024. Production uses
-N = 64. A pass then takes 23,910 clocks (4.0 ms), and ten passes 40 ms plus the shifts.
+N = 64. A pass then takes 396,677 clocks (66 ms), and ten passes 0.66 s plus the shifts.
 
 Procedure
 ---------
 
 1. Load the nominal weights (0.9275 V for each step, with the signs of the frame table, and 15/8 for both
-   gains) and the control word (N - 1 in bits 5:0, first frame 0, bit 15 set): 208 bits on sdi, each word
-   most significant bit first, six weights and then the control word, one bit per rising clock edge with
-   shift high.
+   gains) and the control word (N - 1 in bits 5:0, first frame 0, bit 15 set): 196 bits on sdi, each word
+   most significant bit first, one bit per rising clock edge with shift high. The four steps go first, then
+   the reciprocals 1/ga, 1/gb and 1/N, then the control word. ``ansca.tester.load_bits`` gives the bits, with
+   the reciprocals formed from the gains as loaded.
 2. Pulse start for one clock and wait for busy to fall.
-3. Shift out the six estimates (192 bits on sdo) and append them as one line of six 8-digit hexadecimal
+3. Shift out the six estimates (144 bits on sdo) and append them as one line of six 6-digit hexadecimal
    words to the die's word file.
 4. Run ``python3 -m ansca.tester WORDFILE``. It prints each pass's estimates and, as ``next``, the weights
-   for the following pass. Load them with the same control word.
+   for the following pass. Its ``load`` line holds the seven words to load for them: the four steps, then
+   1/ga, 1/gb and 1/N for the repeat count given with ``--repeats`` (64 when omitted). Load these words and
+   the same control word.
 5. Repeat steps 2 to 4 until the file holds ten lines. The ``next`` weights after the tenth pass are the
    die's coefficients, and the last line printed is the screening verdict.
 
-The command exits with 1 when the word file is missing or a line is not six hexadecimal words, and with 2
-when a weight misses its window.
+The command exits with 1 when the word file is missing, a line is not six hexadecimal words or the repeat
+count is outside 1 to 64, and with 2 when a weight misses its window. Gains at or below 1 have no reciprocal,
+so the command then prints no ``load`` line.
 
 Screening
 ---------
@@ -105,7 +109,7 @@ hide.
 Loading the coefficients
 ------------------------
 
-The host's reconstruction takes the six weights in the same signed 32-bit format with 28 fraction bits and in
-the same order (dda_up, dda_dn, ddb_up, ddb_dn, ga, gb). Store the words that the tenth ``next`` line gives,
+The host's reconstruction takes the six weights in the sequencer's signed 24-bit format with 20 fraction bits
+and in the same order (dda_up, dda_dn, ddb_up, ddb_dn, ga, gb). Store the words that the tenth ``next`` line gives,
 as ``ansca.tester.to_word`` forms them. The offset (d0's steps and the sampling pedestals) is not trimmed,
 and the endpoint-corrected figures of the datasheet do not include it.

@@ -1,6 +1,6 @@
-// Words are signed 32-bit with 28 fraction bits (volts for steps, plain ratio for gains): 3.7 nV is
-// 2e-6 LSB of 2 V/1024, the range of +-8 holds every weight, and one word width serves the whole chain.
-// Sums over repeats use 40 bits with the same 28 fraction bits, which holds 64 repeats of a 2 V residue.
+// Weights and estimates are signed 24-bit words with 20 fraction bits (volts for steps, plain ratio for
+// gains): 0.95 uV is 5e-4 LSB of 2 V/1024 and 1e-6 of a gain, and a range of +-8 holds every weight.
+// Reciprocals (1/ga, 1/gb, 1/N) are unsigned 28-bit fractions. Residues carry 24 fraction bits inside.
 
 module sequencer (
     input  logic clk,
@@ -29,18 +29,29 @@ module sequencer (
     localparam int FRAMES = 12;
     localparam int POSITIONS = 17;
     localparam int LAST_TICK = 11;
+    localparam int WORD = 24;
+    localparam int INVERSE = 28;
+    localparam int GUARD = 4;
+    localparam int WIDE = 32;
+    localparam int HELD = 28;
+    localparam int QUOTIENT_BITS = 22;
 
     typedef enum logic [3:0] {
-        IDLE, INVERT_A, INVERT_B, ARM, ACQUIRE, SWEEP, ADD_UP, ADD_DOWN, MULTIPLY, POST, RATIO,
-        FINISH, DONE
+        IDLE, ARM, ACQUIRE, ADD, MULTIPLY, ACCUMULATE, POST, CORRECT, DIVIDE, GAIN
     } state_t;
 
     state_t state;
 
-    // chain: sdi, control, six weights, then the low 32 bits of the four differences and two gain sums,
-    // which hold the estimates once a pass is done, to sdo
+    // chain from sdi: control, 1/N, 1/gb, 1/ga, the four steps from ddb_dn back to dda_up, then the six
+    // estimates, dda_up's msb at sdo
     logic [15:0] control;
-    logic signed [31:0] weight [6];
+    logic [INVERSE-1:0] inverse_n, inverse_b, inverse_a;
+    logic [0:3][WORD-1:0] weight;
+    logic [0:5][WORD-1:0] estimate;
+
+    localparam int CHAIN = 16 + 3 * INVERSE + 10 * WORD;
+    logic [CHAIN-1:0] chain;
+    assign chain = {estimate, weight, inverse_a, inverse_b, inverse_n, control};
 
     logic [5:0] repeats_less_one;
     logic [3:0] first_frame;
@@ -49,13 +60,7 @@ module sequencer (
     assign first_frame = control[11:8];
     assign test_mode = control[15];
 
-    logic signed [31:0] dda_up, dda_dn, ddb_up, ddb_dn, gain_a, gain_b;
-    assign dda_up = weight[0];
-    assign dda_dn = weight[1];
-    assign ddb_up = weight[2];
-    assign ddb_dn = weight[3];
-    assign gain_a = weight[4];
-    assign gain_b = weight[5];
+    assign sdo = estimate[0][WORD-1];
 
     // frame table, in the order the frames are run
     logic [3:0] frame;
@@ -91,7 +96,7 @@ module sequencer (
     logic [1:0] decision_a;
     logic [3:0] tick;
 
-    always_ff @(negedge clk) begin
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tracking <= 1'b0;
             decision_a <= 2'b00;
@@ -108,9 +113,8 @@ module sequencer (
         end
     end
 
-    // decision counts of the frame in hand, position 0 being its first free decision
-    logic [6:0] count_up [POSITIONS];
-    logic [6:0] count_down [POSITIONS];
+    // decisions of the repeat in hand, position 0 being the frame's first free decision
+    logic [POSITIONS-1:0] decided_up, decided_down;
     logic [1:0] decision_b;
     logic [5:0] repeat_count;
 
@@ -126,130 +130,125 @@ module sequencer (
     assign valid_a = tick >= 4'd1 && decision_index_a >= {3'b000, start_position} && position_a < 5'(POSITIONS);
     assign valid_b = tick >= 4'd2 && decision_index_b >= {3'b000, start_position} && position_b < 5'(POSITIONS);
 
-    // horner sweep from the last position back to the first
+    // arithmetic registers: the residue and multiplicand, the repeat sum, the product or remainder, and
+    // the multiplier or quotient bits
+    logic signed [WIDE-1:0] residue, total, product;
+    logic [INVERSE-1:0] bits;
+    logic [4:0] count;
     logic [4:0] position;
-    logic [6:0] remaining;
-    logic signed [39:0] accumulator;
+    logic averaging;
+
+    // averaged residue of the last zero frame, which later frames subtract
+    logic signed [HELD-1:0] held_zero;
+
+    // horner step of the position in hand
     logic set_a;
+    logic signed [WORD-1:0] step;
     assign set_a = ~(position[0] ^ start_position[0]);
 
-    logic signed [39:0] step_up, step_down;
-    assign step_up = set_a ? 40'(dda_up) : 40'(ddb_up);
-    assign step_down = set_a ? 40'(dda_dn) : 40'(ddb_dn);
+    always_comb begin
+        step = '0;
+        if (decided_up[position]) step = set_a ? weight[0] : weight[2];
+        else if (decided_down[position]) step = set_a ? weight[1] : weight[3];
+    end
 
-    logic [31:0] inverse_a, inverse_b;
-
-    logic multiply_start, multiply_busy;
-    logic signed [39:0] product;
-
-    sequencer_multiplier multiply_unit (
-        .clk, .rst_n,
-        .start(multiply_start),
-        .multiplicand(accumulator),
-        .multiplier(set_a ? inverse_a : inverse_b),
-        .busy(multiply_busy),
-        .product
-    );
-
-    // frame-table registers
-    logic signed [39:0] held [3];
-    logic signed [39:0] difference [4];
-    logic signed [32:0] gain_sum_a, gain_sum_b;
-
-    assign sdo = difference[0][31];
-
-    logic divide_start, divide_busy;
-    logic [43:0] dividend, divisor;
-    logic [5:0] divide_bits;
-    logic [31:0] quotient;
-    logic negative;
-
-    sequencer_divider divide_unit (
-        .clk, .rst_n,
-        .start(divide_start),
-        .dividend, .divisor,
-        .bits(divide_bits),
-        .busy(divide_busy),
-        .quotient
-    );
-
-    logic signed [40:0] numerator;
-    logic signed [39:0] denominator;
-    logic signed [32:0] ratio;
-    logic [1:0] finish_index;
-
-    assign ratio = negative ? -33'(quotient) : 33'(quotient);
-
-    function automatic logic [43:0] magnitude(input logic signed [40:0] value);
-        return 44'(value < 0 ? -44'(value) : 44'(value));
-    endfunction
+    // step estimate that a gain frame divides by, or adds back to stand for a residue it no longer holds
+    logic [1:0] operand_index;
+    logic signed [WORD-1:0] operand;
+    logic first_ratio, gain_b_frame;
 
     always_comb begin
-        numerator = 41'(accumulator) - 41'(held[0]);
-        denominator = difference[3];
         case (frame)
-            4'd6: begin numerator = 41'(accumulator) - 41'(held[2]); denominator = difference[0]; end
-            4'd7: begin numerator = 41'(accumulator) - 41'(held[1]); denominator = difference[1]; end
-            4'd9: denominator = difference[2];
+            4'd6: operand_index = state == CORRECT ? 2'd3 : 2'd0;
+            4'd7: operand_index = state == CORRECT ? 2'd2 : 2'd1;
+            4'd9: operand_index = 2'd2;
+            default: operand_index = 2'd3;
+        endcase
+    end
+
+    assign operand = estimate[operand_index];
+    assign first_ratio = frame == 4'd6 || frame == 4'd9;
+    assign gain_b_frame = frame == 4'd6 || frame == 4'd7;
+
+    // dividend: the numerator turned positive, as a working converter makes it, by complementing it in the
+    // first ratio of each gain (2^-24 low). A numerator of the other sign gives a zero ratio, which fails
+    // the screening. The 2-bit shift keeps a ratio below 4 under the divisor
+    function automatic logic signed [WIDE-1:0] dividend(input logic signed [WIDE:0] numerator, input logic flip);
+        logic signed [WIDE:0] turned;
+        turned = flip ? ~numerator : numerator;
+        return turned[WIDE] ? '0 : WIDE'(turned >>> 2);
+    endfunction
+
+    // residue adder: horner steps, repeat sums, frame differences and gain sums
+    logic signed [WIDE:0] residue_right, residue_sum;
+    logic residue_subtract;
+
+    assign residue_sum = (WIDE+1)'(residue) + (residue_subtract ? ~residue_right : residue_right)
+                         + (WIDE+1)'(residue_subtract);
+
+    always_comb begin
+        residue_right = (WIDE+1)'(step) <<< GUARD;
+        residue_subtract = 1'b0;
+        case (state)
+            ACCUMULATE: residue_right = (WIDE+1)'(total);
+            POST: begin
+                residue_right = (WIDE+1)'(held_zero);
+                residue_subtract = 1'b1;
+            end
+            GAIN: residue_right = (WIDE+1)'(bits[QUOTIENT_BITS-1:0]);
             default: ;
         endcase
     end
 
-    // divider operands by state, each constant while its state waits on the divider
+    // product adder: multiply, correction and divide
+    logic signed [WIDE:0] product_left, product_right, product_sum;
+    logic product_subtract;
+
+    assign product_sum = product_left + (product_subtract ? ~product_right : product_right)
+                         + (WIDE+1)'(product_subtract);
+
     always_comb begin
+        product_left = (WIDE+1)'(product);
+        product_right = bits[0] ? (WIDE+1)'(residue) : '0;
+        product_subtract = 1'b0;
         case (state)
-            INVERT_A, INVERT_B: begin
-                dividend = 44'd1 << 28;
-                divisor = 44'(state == INVERT_A ? gain_a : gain_b);
-                divide_bits = 6'd32;
-                negative = 1'b0;
+            CORRECT: product_right = gain_b_frame ? (WIDE+1)'(operand) <<< GUARD : '0;
+            // the divisor is the step's magnitude, subtracted or added by its sign
+            DIVIDE: begin
+                product_left = (WIDE+1)'(product) <<< 1;
+                product_right = (WIDE+1)'(operand) <<< GUARD;
+                product_subtract = ~operand[WORD-1];
             end
-            FINISH: begin
-                // steps are the differences over the repeat count, with the sign of za less a_up
-                dividend = magnitude(41'(difference[finish_index]));
-                divisor = 44'({1'b0, repeats_less_one} + 7'd1) << 35;
-                divide_bits = 6'd35;
-                negative = difference[finish_index] >= 0;
-            end
-            default: begin
-                // gain ratio, which must stay below 8 because of the divisor's shift
-                dividend = magnitude(numerator);
-                divisor = magnitude(41'(denominator)) << 3;
-                divide_bits = 6'd31;
-                negative = (numerator < 0) != (denominator < 0);
-            end
+            default: ;
         endcase
     end
 
-    always_ff @(posedge clk) begin
-        multiply_start <= 1'b0;
-        divide_start <= 1'b0;
-
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
             busy <= 1'b0;
             tm <= 1'b0;
             {fb_en, fb_up, fb_dn} <= 3'b000;
             control <= '0;
-            for (int i = 0; i < 6; i++) weight[i] <= '0;
+            inverse_n <= '0;
+            inverse_b <= '0;
+            inverse_a <= '0;
+            weight <= '0;
+            estimate <= '0;
             frame <= '0;
             tick <= '0;
             decision_b <= 2'b00;
             repeat_count <= '0;
-            for (int i = 0; i < POSITIONS; i++) begin
-                count_up[i] <= '0;
-                count_down[i] <= '0;
-            end
+            decided_up <= '0;
+            decided_down <= '0;
+            residue <= '0;
+            total <= '0;
+            product <= '0;
+            bits <= '0;
+            count <= '0;
             position <= '0;
-            remaining <= '0;
-            accumulator <= '0;
-            inverse_a <= '0;
-            inverse_b <= '0;
-            for (int i = 0; i < 3; i++) held[i] <= '0;
-            for (int i = 0; i < 4; i++) difference[i] <= '0;
-            gain_sum_a <= '0;
-            gain_sum_b <= '0;
-            finish_index <= '0;
+            averaging <= 1'b0;
+            held_zero <= '0;
         end else begin
             decision_b <= {db_up, db_dn};
 
@@ -263,45 +262,13 @@ module sequencer (
                 IDLE: begin
                     tm <= test_mode;
                     if (shift) begin
-                        difference[0][31:0] <= {difference[0][30:0], difference[1][31]};
-                        difference[1][31:0] <= {difference[1][30:0], difference[2][31]};
-                        difference[2][31:0] <= {difference[2][30:0], difference[3][31]};
-                        difference[3][31:0] <= {difference[3][30:0], gain_sum_a[31]};
-                        gain_sum_a[31:0] <= {gain_sum_a[30:0], gain_sum_b[31]};
-                        gain_sum_b[31:0] <= {gain_sum_b[30:0], weight[0][31]};
-                        weight[0] <= {weight[0][30:0], weight[1][31]};
-                        weight[1] <= {weight[1][30:0], weight[2][31]};
-                        weight[2] <= {weight[2][30:0], weight[3][31]};
-                        weight[3] <= {weight[3][30:0], weight[4][31]};
-                        weight[4] <= {weight[4][30:0], weight[5][31]};
-                        weight[5] <= {weight[5][30:0], control[15]};
-                        control <= {control[14:0], sdi};
+                        {estimate, weight, inverse_a, inverse_b, inverse_n, control} <= {chain[CHAIN-2:0], sdi};
                     end else if (start) begin
                         busy <= 1'b1;
                         tm <= 1'b1;
                         frame <= first_frame;
                         repeat_count <= '0;
-                        for (int i = 0; i < POSITIONS; i++) begin
-                            count_up[i] <= '0;
-                            count_down[i] <= '0;
-                        end
-                        divide_start <= 1'b1;
-                        state <= INVERT_A;
-                    end
-                end
-
-                // reciprocal gains as unsigned fractions of 32 bits
-                INVERT_A: begin
-                    if (!divide_start && !divide_busy) begin
-                        inverse_a <= quotient;
-                        divide_start <= 1'b1;
-                        state <= INVERT_B;
-                    end
-                end
-
-                INVERT_B: begin
-                    if (!divide_start && !divide_busy) begin
-                        inverse_b <= quotient;
+                        total <= '0;
                         state <= ARM;
                     end
                 end
@@ -316,204 +283,125 @@ module sequencer (
                 ACQUIRE: begin
                     tick <= tick + 4'd1;
                     if (valid_a) begin
-                        if (decision_a == UP) count_up[position_a] <= count_up[position_a] + 7'd1;
-                        if (decision_a == DOWN) count_down[position_a] <= count_down[position_a] + 7'd1;
+                        decided_up[position_a] <= decision_a == UP;
+                        decided_down[position_a] <= decision_a == DOWN;
                     end
                     if (valid_b) begin
-                        if (decision_b == UP) count_up[position_b] <= count_up[position_b] + 7'd1;
-                        if (decision_b == DOWN) count_down[position_b] <= count_down[position_b] + 7'd1;
+                        decided_up[position_b] <= decision_b == UP;
+                        decided_down[position_b] <= decision_b == DOWN;
                     end
 
                     if (tick == 4'(LAST_TICK)) begin
-                        if (repeat_count == repeats_less_one) begin
-                            repeat_count <= '0;
-                            position <= 5'(POSITIONS - 1);
-                            accumulator <= '0;
-                            state <= SWEEP;
-                        end else begin
-                            repeat_count <= repeat_count + 6'd1;
-                            state <= ARM;
-                        end
+                        position <= 5'(POSITIONS - 1);
+                        residue <= '0;
+                        state <= ADD;
                     end
                 end
 
-                // sum of the position's steps over the repeats, one addition a clock
-                SWEEP: begin
-                    remaining <= count_up[position];
-                    state <= ADD_UP;
+                // horner sweep of this repeat from the last position back to the first
+                ADD: begin
+                    residue <= WIDE'(residue_sum);
+                    product <= '0;
+                    bits <= set_a ? inverse_a : inverse_b;
+                    count <= 5'(INVERSE - 1);
+                    state <= MULTIPLY;
                 end
 
-                ADD_UP: begin
-                    if (remaining != 0) begin
-                        accumulator <= accumulator + step_up;
-                        remaining <= remaining - 7'd1;
-                    end else begin
-                        remaining <= count_down[position];
-                        state <= ADD_DOWN;
-                    end
-                end
-
-                ADD_DOWN: begin
-                    if (remaining != 0) begin
-                        accumulator <= accumulator + step_down;
-                        remaining <= remaining - 7'd1;
-                    end else begin
-                        multiply_start <= 1'b1;
-                        state <= MULTIPLY;
-                    end
-                end
-
+                // product of the residue and an unsigned fraction, one bit a clock from the lsb
                 MULTIPLY: begin
-                    if (!multiply_start && !multiply_busy) begin
-                        accumulator <= product;
-                        if (position == 0) begin
+                    product <= WIDE'(product_sum >>> 1);
+                    bits <= bits >> 1;
+                    count <= count - 5'd1;
+                    if (count == 0) begin
+                        residue <= WIDE'(product_sum >>> 1);
+                        if (averaging) begin
+                            averaging <= 1'b0;
                             state <= POST;
+                        end else if (position == 0) begin
+                            state <= ACCUMULATE;
                         end else begin
                             position <= position - 5'd1;
-                            state <= SWEEP;
+                            state <= ADD;
                         end
                     end
                 end
 
-                // the frame table: the accumulator holds this frame's residue summed over the repeats
-                POST: begin
-                    for (int i = 0; i < POSITIONS; i++) begin
-                        count_up[i] <= '0;
-                        count_down[i] <= '0;
+                // the last repeat's sum goes straight to the multiply by 1/N
+                ACCUMULATE: begin
+                    if (repeat_count == repeats_less_one) begin
+                        repeat_count <= '0;
+                        total <= '0;
+                        residue <= WIDE'(residue_sum);
+                        product <= '0;
+                        bits <= inverse_n;
+                        count <= 5'(INVERSE - 1);
+                        averaging <= 1'b1;
+                        state <= MULTIPLY;
+                    end else begin
+                        repeat_count <= repeat_count + 6'd1;
+                        total <= WIDE'(residue_sum);
+                        state <= ARM;
                     end
-                    state <= ARM;
+                end
+
+                // the frame table: residue holds this frame's residue averaged over the repeats. A step is
+                // the zero frame's residue less this one, stored as the complement of the reverse
+                // difference, which is 2^-24 low
+                POST: begin
                     frame <= frame + 4'd1;
+                    state <= ARM;
                     case (frame)
-                        4'd0, 4'd3, 4'd8, 4'd10: held[0] <= accumulator;
-                        4'd1: difference[0] <= accumulator - held[0];
-                        4'd2: difference[1] <= accumulator - held[0];
-                        4'd4: begin held[1] <= accumulator; difference[2] <= accumulator - held[0]; end
-                        4'd5: begin held[2] <= accumulator; difference[3] <= accumulator - held[0]; end
+                        4'd0, 4'd3, 4'd8, 4'd10: held_zero <= HELD'(residue);
+                        4'd1: estimate[0] <= ~WORD'(residue_sum >>> GUARD);
+                        4'd2: estimate[1] <= ~WORD'(residue_sum >>> GUARD);
+                        4'd4: estimate[2] <= ~WORD'(residue_sum >>> GUARD);
+                        4'd5: estimate[3] <= ~WORD'(residue_sum >>> GUARD);
                         default: begin
-                            divide_start <= 1'b1;
-                            state <= RATIO;
                             frame <= frame;
+                            residue <= first_ratio ? '0 : WIDE'($signed(gain_b_frame ? estimate[5] : estimate[4]));
+                            bits <= '0;
+                            count <= 5'(QUOTIENT_BITS - 1);
+                            product <= WIDE'(residue_sum);
+                            state <= CORRECT;
                         end
                     endcase
                 end
 
-                RATIO: begin
-                    if (!divide_start && !divide_busy) begin
-                        if (frame == 4'd6)
-                            gain_sum_b <= ratio;
-                        else if (frame == 4'd7)
-                            gain_sum_b <= gain_sum_b + ratio;
-                        else if (frame == 4'd9)
-                            gain_sum_a <= ratio;
-                        else
-                            gain_sum_a <= gain_sum_a + ratio;
-
-                        if (frame == 4'(FRAMES - 1)) begin
-                            finish_index <= '0;
-                            divide_start <= 1'b1;
-                            state <= FINISH;
-                        end else begin
-                            frame <= frame + 4'd1;
-                            state <= ARM;
-                        end
-                    end
+                // gb frames subtract b_dn or b_up, which are zb less their step estimates, and ga frames
+                // add nothing
+                CORRECT: begin
+                    product <= dividend(product_sum, first_ratio);
+                    state <= DIVIDE;
                 end
 
-                FINISH: begin
-                    if (!divide_start && !divide_busy) begin
-                        difference[finish_index] <= negative ? -40'(quotient) : 40'(quotient);
-                        if (finish_index == 2'd3) begin
-                            state <= DONE;
-                        end else begin
-                            finish_index <= finish_index + 2'd1;
-                            divide_start <= 1'b1;
-                        end
+                // restoring division, one quotient bit a clock
+                DIVIDE: begin
+                    if (product_sum[WIDE]) begin
+                        product <= product <<< 1;
+                        bits <= {bits[INVERSE-2:0], 1'b0};
+                    end else begin
+                        product <= WIDE'(product_sum);
+                        bits <= {bits[INVERSE-2:0], 1'b1};
                     end
+                    count <= count - 5'd1;
+                    if (count == 0) state <= GAIN;
                 end
 
-                DONE: begin
-                    gain_sum_a <= gain_sum_a >>> 1;
-                    gain_sum_b <= gain_sum_b >>> 1;
-                    busy <= 1'b0;
-                    state <= IDLE;
+                // each gain estimate is the mean of its two ratios
+                GAIN: begin
+                    if (gain_b_frame) estimate[5] <= WORD'(first_ratio ? residue_sum : residue_sum >>> 1);
+                    else estimate[4] <= WORD'(first_ratio ? residue_sum : residue_sum >>> 1);
+                    if (frame == 4'(FRAMES - 1)) begin
+                        busy <= 1'b0;
+                        state <= IDLE;
+                    end else begin
+                        frame <= frame + 4'd1;
+                        state <= ARM;
+                    end
                 end
 
                 default: state <= IDLE;
             endcase
-        end
-    end
-
-endmodule
-
-// floor(dividend * 2^bits / divisor), for a dividend below the divisor, kept to its low 32 bits
-module sequencer_divider (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic start,
-    input  logic [43:0] dividend,
-    input  logic [43:0] divisor,
-    input  logic [5:0] bits,
-    output logic busy,
-    output logic [31:0] quotient
-);
-
-    logic [44:0] rest;
-    logic [5:0] left;
-    logic [45:0] trial;
-
-    assign trial = {rest, 1'b0} - {2'b00, divisor};
-    assign busy = left != 0;
-
-    always_ff @(posedge clk) begin
-        if (!rst_n) begin
-            rest <= '0;
-            left <= '0;
-            quotient <= '0;
-        end else if (start) begin
-            rest <= {1'b0, dividend};
-            left <= bits;
-            quotient <= '0;
-        end else if (busy) begin
-            rest <= trial[45] ? {rest[43:0], 1'b0} : trial[44:0];
-            quotient <= {quotient[30:0], ~trial[45]};
-            left <= left - 6'd1;
-        end
-    end
-
-endmodule
-
-// floor(multiplicand * multiplier / 2^32), the multiplier an unsigned fraction and the multiplicand
-// held until busy falls
-module sequencer_multiplier (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic start,
-    input  logic signed [39:0] multiplicand,
-    input  logic [31:0] multiplier,
-    output logic busy,
-    output logic signed [39:0] product
-);
-
-    logic [31:0] bits;
-    logic [5:0] left;
-    logic signed [40:0] sum;
-
-    assign sum = 41'(product) + (bits[0] ? 41'(multiplicand) : 41'sd0);
-    assign busy = left != 0;
-
-    always_ff @(posedge clk) begin
-        if (!rst_n) begin
-            bits <= '0;
-            left <= '0;
-            product <= '0;
-        end else if (start) begin
-            bits <= multiplier;
-            left <= 6'd32;
-            product <= '0;
-        end else if (busy) begin
-            product <= 40'(sum >>> 1);
-            bits <= bits >> 1;
-            left <= left - 6'd1;
         end
     end
 

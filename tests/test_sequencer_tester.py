@@ -9,34 +9,35 @@ from ansca.calibrate import PASSES, calibrate, estimate
 from ansca.reconstruct import Weights
 from ansca.stage import Stage
 from ansca.tester import (
-    WordError, control_word, from_word, load_bits, main, next_weights, parse_words, quantized, screen, to_word,
+    WordError, control_word, from_word, inverse_words, load_bits, load_words, main, next_weights, parse_words, quantized,
+    screen, to_inverse, to_word,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
-NOMINAL_WORDS = "0ed70a3d f128f5c3 0ed70a3d f128f5c3 1e000000 1e000000"
+NOMINAL_WORDS = "0ed70a f128f6 0ed70a f128f6 1e0000 1e0000"
 
 
 def test_known_words():
-    assert to_word(15 / 8) == 0x1E000000
-    assert to_word(1.0) == 0x10000000
-    assert to_word(-1.0) == 0xF0000000
-    assert to_word(-0.5) == 0xF8000000
-    assert to_word(2 ** -28) == 1
-    assert to_word(-(2 ** -28)) == 0xFFFFFFFF
-    assert from_word(0x1E000000) == 15 / 8
-    assert from_word(0xF0000000) == -1.0
-    assert from_word(0x7FFFFFFF) == pytest.approx(8.0, abs=1e-8)
-    assert from_word(0x80000000) == -8.0
+    assert to_word(15 / 8) == 0x1E0000
+    assert to_word(1.0) == 0x100000
+    assert to_word(-1.0) == 0xF00000
+    assert to_word(-0.5) == 0xF80000
+    assert to_word(2 ** -20) == 1
+    assert to_word(-(2 ** -20)) == 0xFFFFFF
+    assert from_word(0x1E0000) == 15 / 8
+    assert from_word(0xF00000) == -1.0
+    assert from_word(0x7FFFFF) == pytest.approx(8.0, abs=1e-6)
+    assert from_word(0x800000) == -8.0
 
 
 def test_nominal_weights_as_loaded():
-    assert " ".join(f"{to_word(value):08x}" for value in Weights.nominal()) == NOMINAL_WORDS
-    assert parse_words(NOMINAL_WORDS)[0] == pytest.approx(Weights.nominal(), abs=2 ** -29)
+    assert " ".join(f"{to_word(value):06x}" for value in Weights.nominal()) == NOMINAL_WORDS
+    assert parse_words(NOMINAL_WORDS)[0] == pytest.approx(Weights.nominal(), abs=2 ** -21)
 
 
 def test_round_trip_keeps_sign_and_scale():
     for value in (0.9275, -0.9275, 1.8712, 0.003, -7.99):
-        assert from_word(to_word(value)) == pytest.approx(value, abs=2 ** -29)
+        assert from_word(to_word(value)) == pytest.approx(value, abs=2 ** -21)
     assert from_word(to_word(0.9275)) != pytest.approx(2 * 0.9275, rel=0.1)
     assert from_word(to_word(-0.9275)) < 0
 
@@ -45,9 +46,32 @@ def test_words_out_of_range_fail():
     for value in (8.0, -8.1, float("nan"), float("inf")):
         with pytest.raises(WordError):
             to_word(value)
-    for word in (-1, 1 << 32):
+    for word in (-1, 1 << 24):
         with pytest.raises(WordError):
             from_word(word)
+
+
+def test_known_reciprocals():
+    assert to_inverse(0.5) == 0x8000000
+    assert to_inverse(1 / 3) == 0x5555555
+    assert to_inverse(1 / 64) == 0x400000
+    # 1 itself does not fit, so it is loaded 2^-28 short
+    assert to_inverse(1.0) == 0xFFFFFFF
+    for value in (0.0, -0.25, 1.5, float("nan")):
+        with pytest.raises(WordError):
+            to_inverse(value)
+
+
+def test_inverse_words_follow_the_loaded_gains():
+    weights = Weights(0.9275, -0.9275, 0.9275, -0.9275, 1.875, 1.75)
+    assert inverse_words(weights, 64) == [0x8888889, 0x9249249, 0x400000]
+    assert inverse_words(weights._replace(ga=1.75, gb=1.875), 3) == [0x9249249, 0x8888889, 0x5555555]
+    for gain in (1.0, 0.5, float("nan")):
+        with pytest.raises(WordError):
+            inverse_words(weights._replace(gb=gain), 64)
+    for repeats in (0, 65):
+        with pytest.raises(WordError):
+            inverse_words(weights, repeats)
 
 
 def test_control_word():
@@ -62,14 +86,22 @@ def test_control_word():
 def test_load_bits_order():
     weights = Weights(1.0, -1.0, 0.5, -0.5, 1.875, 1.75)
     bits = load_bits(weights, repeats=3)
-    assert len(bits) == 6 * 32 + 16
-    words = [int("".join(map(str, bits[32 * index:32 * index + 32])), 2) for index in range(6)]
-    assert words == [0x10000000, 0xF0000000, 0x08000000, 0xF8000000, 0x1E000000, 0x1C000000]
+    assert len(bits) == 4 * 24 + 3 * 28 + 16
+    steps = [int("".join(map(str, bits[24 * index:24 * index + 24])), 2) for index in range(4)]
+    assert steps == [0x100000, 0xF00000, 0x080000, 0xF80000]
+    inverses = [int("".join(map(str, bits[96 + 28 * index:124 + 28 * index])), 2) for index in range(3)]
+    assert inverses == [0x8888889, 0x9249249, 0x5555555]
     assert bits[-16:] == [0] * 14 + [1, 0]
 
 
+def test_load_words_order():
+    weights = Weights(1.0, -1.0, 0.5, -0.5, 1.875, 1.75)
+    assert load_words(weights, 3) == ["100000", "f00000", "080000", "f80000", "8888889", "9249249", "5555555"]
+    assert load_words(weights._replace(ga=1.75, gb=1.875), 64)[4:] == ["9249249", "8888889", "0400000"]
+
+
 def test_parse_words_order_and_passes():
-    text = "# two passes\n" + NOMINAL_WORDS + "\n10000000 f0000000 08000000 f8000000 1e000000 1c000000\n"
+    text = "# two passes\n" + NOMINAL_WORDS + "\n100000 f00000 080000 f80000 1e0000 1c0000\n"
     passes = parse_words(text)
     assert len(passes) == 2
     assert passes[1] == Weights(1.0, -1.0, 0.5, -0.5, 1.875, 1.75)
@@ -78,11 +110,12 @@ def test_parse_words_order_and_passes():
 @pytest.mark.parametrize("text", [
     "",
     "# nothing\n",
-    "0ed70a3d f128f5c3 0ed70a3d f128f5c3 1e000000",
-    "0ed70a3d f128f5c3 0ed70a3d f128f5c3 1e000000 1e000000 1e000000",
-    "0ed70a3d f128f5c3 0ed70a3d f128f5c3 1e000000 1e00000g",
-    "0ed70a3d f128f5c3 0ed70a3d f128f5c3 1e000000 01e000000",
-    "0ed70a3d,f128f5c3,0ed70a3d,f128f5c3,1e000000,1e000000",
+    "0ed70a f128f6 0ed70a f128f6 1e0000",
+    "0ed70a f128f6 0ed70a f128f6 1e0000 1e0000 1e0000",
+    "0ed70a f128f6 0ed70a f128f6 1e0000 1e000g",
+    "0ed70a f128f6 0ed70a f128f6 1e0000 01e0000",
+    "0ed70a3d f128f5c3 0ed70a3d f128f5c3 1e000000 1e000000",
+    "0ed70a,f128f6,0ed70a,f128f6,1e0000,1e0000",
 ])
 def test_garbled_words_fail(text):
     with pytest.raises(WordError):
@@ -100,7 +133,7 @@ def test_tester_passes_reproduce_calibrate():
 
 def test_quantized_weights_stay_within_half_a_step():
     weights = Weights(0.9312, -0.9198, 0.9251, -0.9302, 1.8691, 1.8702)
-    assert np.abs(np.array(quantized(weights)) - np.array(weights)).max() <= 2 ** -29
+    assert np.abs(np.array(quantized(weights)) - np.array(weights)).max() <= 2 ** -21
 
 
 def test_command_prints_coefficients(tmp_path, capsys):
@@ -109,9 +142,13 @@ def test_command_prints_coefficients(tmp_path, capsys):
     assert main([str(words)]) == 0
     printed = capsys.readouterr().out
     assert "pass 0 ga = 1.875000000" in printed
-    assert "pass 0 dda_dn = -0.927499998" in printed
+    assert "pass 0 dda_dn = -0.927499771" in printed
     assert "next gb = " in printed
+    assert "load = " in printed and printed.split("load = ")[1].split()[6] == "0400000"
     assert "screen = pass" in printed
+    assert main([str(words), "--repeats", "3"]) == 0
+    assert capsys.readouterr().out.split("load = ")[1].split()[6] == "5555555"
+    assert main([str(words), "--repeats", "65"]) == 1
 
 
 def test_screen_windows():
@@ -135,11 +172,17 @@ def test_screen_windows():
 def test_command_rejects_a_die_that_misses_a_window(tmp_path, capsys):
     words = tmp_path / "words.txt"
     # ga of 1.75 in every pass, as with a cs unit missing from set a
-    words.write_text("\n".join(["0ed70a3d f128f5c3 0ed70a3d f128f5c3 1c000000 1e000000"] * PASSES) + "\n")
+    words.write_text("\n".join(["0ed70a f128f6 0ed70a f128f6 1c0000 1e0000"] * PASSES) + "\n")
     assert main([str(words)]) == 2
     # the normalization shares the loss between the gains and set a's steps, so several windows miss
     verdict = capsys.readouterr().out.splitlines()[-1]
     assert verdict.startswith("screen = fail") and " ga" in verdict and " gb" in verdict
+
+    # a gain below 1 leaves nothing to load, and the die is still screened
+    words.write_text("0ed70a f128f6 0ed70a f128f6 080000 080000\n")
+    assert main([str(words)]) == 2
+    printed = capsys.readouterr().out
+    assert "load = " not in printed and "nothing to load" in printed
 
 
 def test_command_fails_on_garbled_file(tmp_path, capsys):

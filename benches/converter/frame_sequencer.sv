@@ -61,6 +61,7 @@ module frame_sequencer (
         repeat (2) tick();
         rst_n = 1'b1;
 
+        // the control word sits next to sdi, so 16 shifts load it and the rest of the chain stays at zero
         shift = 1'b1;
         for (int index = 15; index >= 0; index--) begin
             sdi = control[index];
@@ -68,11 +69,10 @@ module frame_sequencer (
         end
         shift = 1'b0;
 
-        // both reciprocal gains take 34 clocks each before the sequencer waits for trk
         start = 1'b1;
         tick();
         start = 1'b0;
-        repeat (80) tick();
+        repeat (2) tick();
 
         // release half a fast period after the last edge, so that the edge does not see trk
         #50;

@@ -7,7 +7,9 @@ module sequencer_tb;
     localparam int MAX_PASSES = 16;
     localparam int DECISIONS = 22;
     localparam int CASE_DECISIONS = 20;
-    localparam int PASS_CLOCKS = 200000;
+    localparam int WORD = 24;
+    localparam int INVERSE = 28;
+    localparam int PASS_CLOCKS = 1000000;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
@@ -23,12 +25,13 @@ module sequencer_tb;
     always #(HALF) clk = ~clk;
 
     // case file
-    int repeats, passes, tolerance;
+    int repeats, passes, tolerance_step, tolerance_gain;
     int forced_count [12];
     int forced_code [12][3];
     int codes [12][MAX_REPEATS][CASE_DECISIONS];
-    logic [31:0] load_word [MAX_PASSES][6];
-    logic [31:0] expect_word [MAX_PASSES][6];
+    logic [WORD-1:0] load_word [MAX_PASSES][6];
+    logic [INVERSE-1:0] inverse_word [MAX_PASSES][3];
+    logic [WORD-1:0] expect_word [MAX_PASSES][6];
 
     int failures = 0;
     int checks = 0;
@@ -44,8 +47,8 @@ module sequencer_tb;
         if (key != "repeats" || repeats < 1 || repeats > MAX_REPEATS) $fatal(1, "bad repeats line in %s", path);
         void'($fscanf(fd, "%s %d", key, passes));
         if (key != "passes" || passes < 1 || passes > MAX_PASSES) $fatal(1, "bad passes line in %s", path);
-        void'($fscanf(fd, "%s %d", key, tolerance));
-        if (key != "tolerance") $fatal(1, "bad tolerance line in %s", path);
+        count = $fscanf(fd, "%s %d %d", key, tolerance_step, tolerance_gain);
+        if (count != 3 || key != "tolerance") $fatal(1, "bad tolerance line in %s", path);
         for (int f = 0; f < 12; f++) begin
             count = $fscanf(fd, "%s %d %d %d %d %d", key, index, forced_count[f],
                             forced_code[f][0], forced_code[f][1], forced_code[f][2]);
@@ -64,6 +67,10 @@ module sequencer_tb;
             if (key != "weights") $fatal(1, "bad weights field in pass %0d of %s", p, path);
             for (int w = 0; w < 6; w++)
                 if ($fscanf(fd, "%h", load_word[p][w]) != 1) $fatal(1, "short pass line %0d in %s", p, path);
+            void'($fscanf(fd, "%s", key));
+            if (key != "inverses") $fatal(1, "bad inverses field in pass %0d of %s", p, path);
+            for (int w = 0; w < 3; w++)
+                if ($fscanf(fd, "%h", inverse_word[p][w]) != 1) $fatal(1, "short pass line %0d in %s", p, path);
             void'($fscanf(fd, "%s", key));
             if (key != "expect") $fatal(1, "bad expect field in pass %0d of %s", p, path);
             for (int w = 0; w < 6; w++)
@@ -144,12 +151,18 @@ module sequencer_tb;
         end
     end
 
-    // tester side: words shift msb first, estimates out and weights then control in
+    // tester side: words shift msb first, estimates out, and the four steps, reciprocals, control in
     task automatic load(input int p, input logic [15:0] control);
-        for (int w = 0; w < 6; w++)
-            for (int b = 31; b >= 0; b--) begin
+        for (int w = 0; w < 4; w++)
+            for (int b = WORD - 1; b >= 0; b--) begin
                 @(negedge clk);
                 sdi = load_word[p][w][b];
+                shift = 1'b1;
+            end
+        for (int w = 0; w < 3; w++)
+            for (int b = INVERSE - 1; b >= 0; b--) begin
+                @(negedge clk);
+                sdi = inverse_word[p][w][b];
                 shift = 1'b1;
             end
         for (int b = 15; b >= 0; b--) begin
@@ -163,10 +176,12 @@ module sequencer_tb;
     endtask
 
     task automatic read_and_check(input int p);
-        logic [31:0] word;
+        logic [WORD-1:0] word;
         longint difference;
+        int tolerance;
         for (int w = 0; w < 6; w++) begin
-            for (int b = 31; b >= 0; b--) begin
+            tolerance = w < 4 ? tolerance_step : tolerance_gain;
+            for (int b = WORD - 1; b >= 0; b--) begin
                 @(negedge clk);
                 word[b] = sdo;
                 shift = 1'b1;
@@ -258,7 +273,7 @@ module sequencer_tb;
             $display("%0d forced codes while tm was low", forced_without_tm);
             failures += forced_without_tm;
         end
-        $display("%0d checks, largest word difference %0d units of 2^-28", checks, largest);
+        $display("%0d checks, largest word difference %0d units of 2^-20", checks, largest);
         $display("failures = %0d", failures);
         $finish;
     end
