@@ -64,3 +64,9 @@ layout:
 	@test -s build/layout/ota.mag || { echo "no build/layout/ota.mag, see build/layout/ota.log"; exit 1; }
 	$(MAGIC) layout/mdac_core.tcl </dev/null >build/layout/mdac_core.log 2>&1
 	@test -s build/layout/mdac_core.mag -a -s build/layout/mdac_core.gds || { echo "no mdac_core layout, see build/layout/mdac_core.log"; exit 1; }
+
+# the calibrated dc error of signoff's three mismatch samples at ff_cold, outside CI: about 70
+# CPU-minutes a sample, one sample at a time
+.PHONY: mismatch
+mismatch: netlists layout
+	$(PYTHON) tools/mismatch.py

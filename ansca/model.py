@@ -56,8 +56,9 @@ class Parameters:
     """Block figures of one corner in volts, farads, seconds and degrees Celsius. Voltages are differential.
 
     cap_matching is the unit capacitor's relative mismatch times the square root of its area in um2 (about
-    0.01 for cap_cmim). summing_capacitance is what each summing node carries besides the set's own Cs and Cf
-    (OTA input, wiring, the other set's switches), per side. ota_transfer holds (output, input) pairs from a
+    0.01 for cap_cmim). summing_capacitance is what a summing node carries besides set A's own Cs and Cf while
+    A amplifies (OTA input, wiring, the other set's switches), the mean of the sides, and summing_capacitance_b
+    the same for set B (set A's where it is not given). ota_transfer holds (output, input) pairs from a
     closed-loop sweep of the residue: the OTA input that holds each output (output/A for a linear OTA). The
     output clips at +-swing. ota_offset is the input-referred OTA offset with the sampling pedestal, and
     ota_noise the OTA's sampled noise, rms at its input, for one amplification. gain_factor scales a set's
@@ -80,12 +81,13 @@ class Parameters:
     gain_factor_b: float = 1.0
     memory_a: float = 0.0
     memory_b: float = 0.0
+    summing_capacitance_b: float | None = None
 
     def __post_init__(self):
         for item in dataclasses.fields(self):
-            if item.name == "ota_transfer":
-                continue
             value = getattr(self, item.name)
+            if item.name == "ota_transfer" or item.name == "summing_capacitance_b" and value is None:
+                continue
             if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
                 raise ModelError(f"parameter {item.name} must be a finite number, got {value!r}")
             object.__setattr__(self, item.name, float(value))
@@ -95,6 +97,8 @@ class Parameters:
         for name in ("cap_matching", "summing_capacitance", "comparator_sigma", "ota_noise"):
             if getattr(self, name) < 0:
                 raise ModelError(f"parameter {name} must not be negative, got {getattr(self, name)!r}")
+        if (self.summing_capacitance_b or 0.0) < 0:
+            raise ModelError(f"parameter summing_capacitance_b must not be negative, got {self.summing_capacitance_b}")
         if self.temperature < -273.15:
             raise ModelError(f"temperature {self.temperature} C is below absolute zero")
         for name in ("memory_a", "memory_b"):
@@ -135,6 +139,11 @@ class Parameters:
 
     def memory(self, side):
         return (self.memory_a, self.memory_b)[side]
+
+    def summing(self, side):
+        if side and self.summing_capacitance_b is not None:
+            return self.summing_capacitance_b
+        return self.summing_capacitance
 
 
 def ota_transfer_from_gains(dc_gain_db, swing_gain_db, swing, points=41):
@@ -197,7 +206,7 @@ class SetCoefficients(NamedTuple):
 
 
 def set_coefficients(die, parameters, side):
-    cp = parameters.summing_capacitance / UNIT_CAPACITANCE
+    cp = parameters.summing(side) / UNIT_CAPACITANCE
     cs, cf = die.cs[side], die.cf[side]
     ratio = cs / cf
 

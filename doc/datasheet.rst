@@ -322,8 +322,45 @@ with both plates on vss. Each of the four inner columns is one set and side (a_t
 from left to right, so sets A and B are placed ABBA and the n side mirrors the p side), and each column
 alternates 8 Cf and 7 Cs units, so that Cs and Cf of a set and side share one centroid in x and y. The top
 plates are joined on TopMetal1 down each column over a grounded Metal5 mesh, and the bottom-plate buses run
-on Metal4 under the units or the mesh. Each top-plate net carries about 32 fF of wiring, equal within 1 %
-between the sets and sides, with 0.2 fF to the other set's bottom plates.
+on Metal4 under the units or the mesh.
+
+The top-plate wiring of the extracted core (``signoff extract signoff/mdac_core.toml mdac_core`` on the layout
+of commit 63c5e81) is given below in fF. The totals differ by 0.7 %, but they are made up differently. Set A's
+columns lie beside the dummies and carry more to ground, and set B's two columns are neighbours and couple to
+each other. Each top plate also couples to the neighbouring column of the other set and side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - to ground
+     - to the same set's other top plate
+     - to the other set's top plate
+     - to its own Cs and Cf bottom plates
+     - to other bottom plates
+     - total
+   * - a_topp, a_topn
+     - 15.24
+     - 0
+     - 5.65
+     - 10.45
+     - 0.42
+     - 31.76
+   * - b_topp, b_topn
+     - 9.38
+     - 5.65
+     - 5.65
+     - 10.45
+     - 0.84
+     - 31.97
+
+The summing nodes carry 16.2 fF (sump) and 23.0 fF (sumn) to ground and 15.1 fF to each other. While a set
+amplifies, its top plates join the summing nodes, so a capacitor between the two sides counts twice, because
+they move in opposite directions, and one to the set's own bottom plates belongs to Cs or Cf. The model bench
+therefore takes each set's own wiring, the mean of its two sides: 92.4 fF for set A and 98.3 fF for set B,
+to which the input pair's gate capacitance is added. At tt that lowers set B's gain against set A's by 1.0e-6 in
+the model's linear weights, well below the resolution of the test-mode frames (model bench at tt on the
+circuit of commit 63c5e81, outside CI).
 
 The OTA measures 97.1 x 91.3 um. The folded cascode is mirrored about a vertical axis, with the sinks at the
 bottom, then the NMOS cascodes, the input pair, the PMOS cascodes and the folding sources at the top. The

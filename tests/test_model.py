@@ -145,6 +145,24 @@ def test_offset_carried_by_feedback_factor():
     assert residue[0] == pytest.approx(feedback * 0.006 / (1 + feedback * 10 ** (-78 / 20)), rel=1e-4)
 
 
+def test_each_set_takes_its_own_summing_capacitance():
+    die = draw_die(TYPICAL, None)
+    assert set_coefficients(die, TYPICAL, 1).feedback == pytest.approx((15 + 248 / 59) / 8, rel=1e-9)
+    wider = dataclasses.replace(TYPICAL, summing_capacitance_b=307e-15)
+    assert set_coefficients(die, wider, 0).feedback == pytest.approx((15 + 248 / 59) / 8, rel=1e-9)
+    assert set_coefficients(die, wider, 1).feedback == pytest.approx((15 + 307 / 59) / 8, rel=1e-9)
+    narrower = dataclasses.replace(TYPICAL, summing_capacitance=307e-15, summing_capacitance_b=248e-15)
+    assert set_coefficients(die, narrower, 0).feedback == pytest.approx((15 + 307 / 59) / 8, rel=1e-9)
+    assert set_coefficients(die, narrower, 1).feedback == pytest.approx((15 + 248 / 59) / 8, rel=1e-9)
+
+    # one more unit on set b's summing node costs it 1/8 of a unit of feedback, through the OTA's 1e-3
+    plain = dataclasses.replace(LINEAR, cap_matching=0.0)
+    heavier = dataclasses.replace(plain, summing_capacitance_b=plain.summing_capacitance + 59e-15)
+    before, after = linear_weights(draw_die(plain, None), plain), linear_weights(draw_die(heavier, None), heavier)
+    assert after.ga == before.ga
+    assert 1 - after.gb / before.gb == pytest.approx(1e-3 / 8, rel=0.02)
+
+
 def test_static_residue_with_nonlinear_ota():
     bent = dataclasses.replace(TYPICAL, ota_transfer=ota_transfer_from_gains(70, 50, VREF), ota_offset=0.003,
                                time_constant=1e-12, slew_rate=1e15)
@@ -276,6 +294,8 @@ def test_worst_of_seeds_in_either_order(short_histogram):
     ({"time_constant": -1e-9}, "time_constant must be positive"),
     ({"slew_rate": 0.0}, "slew_rate must be positive"),
     ({"cap_matching": -0.01}, "cap_matching must not be negative"),
+    ({"summing_capacitance_b": -1e-15}, "summing_capacitance_b must not be negative"),
+    ({"summing_capacitance_b": "250f"}, "summing_capacitance_b must be a finite number"),
     ({"ota_noise": True}, "ota_noise must be a finite number"),
     ({"temperature": -300.0}, "below absolute zero"),
     ({"memory_b": 0.8}, "memory_b"),

@@ -26,6 +26,13 @@ Cw2 outp sump 2e-15
 Cw3 a_topp vss 1.5e-14
 Cw4 a_cfp a_topp 5.4e-15
 Cw5 a_topp b_topn 0.5f
+Cw6 sumn vss 23f
+Cw7 a_topn vss 1.5e-14
+Cw8 a_csn a_topn 5f
+Cw9 b_topp b_topn 5.65f
+Cw10 b_topp vss 9.4f
+Cw11 b_topn vss 9.4f
+Cw12 sump a_topp 1f
 .ends
 """
 
@@ -77,14 +84,31 @@ def test_capacitor_units_garbled_fails():
         bench.capacitor_units(CAPSET.replace("XCFp7 topp cfp cap_cmim w=6.2u l=6.2u", "XCFp7 topp cfp cap_cmim w=6.2u l=7u"))
 
 
+# set a joins sump on the p side and sumn on the n side, so sump to sumn counts twice and sump to a_topp not
+# at all, and its own Cf and Cs bottom plates are left out; b_topp to b_topn counts twice for set b only
+WIRING_A = ((2 * 15 + 2 + 15 + 0.5) + (2 * 15 + 23 + 15)) / 2 * 1e-15
+WIRING_B = ((2 * 15 + 2 + 1 + 2 * 5.65 + 9.4) + (2 * 15 + 23 + 2 * 5.65 + 9.4 + 0.5)) / 2 * 1e-15
+
+
 def test_wiring_capacitance():
-    # sump to sumn twice, outp once, a_topp to vss and to b_topn, not to its own Cf
-    assert bench.wiring_capacitance(CORE) == pytest.approx(2 * 15e-15 + 2e-15 + 15e-15 + 0.5e-15)
+    assert bench.wiring_capacitance(CORE) == pytest.approx(57.75e-15, rel=1e-9)
+    assert bench.wiring_capacitance(CORE, "a") == pytest.approx(WIRING_A, rel=1e-9)
+    assert bench.wiring_capacitance(CORE, "b") == pytest.approx(63.95e-15, rel=1e-9)
+    assert WIRING_B == pytest.approx(63.95e-15, rel=1e-9)
 
 
-def test_wiring_capacitance_without_sump_fails():
+def test_wiring_capacitance_follows_the_set():
+    swapped = CORE.replace("a_top", "c_top").replace("b_top", "a_top").replace("c_top", "b_top")
+    swapped = swapped.replace("a_cfp", "b_cfp").replace("a_csn", "b_csn")
+    assert bench.wiring_capacitance(swapped, "b") == pytest.approx(WIRING_A, rel=1e-9)
+    assert bench.wiring_capacitance(swapped, "a") == pytest.approx(WIRING_B, rel=1e-9)
+
+
+def test_wiring_capacitance_without_a_net_fails():
     with pytest.raises(bench.BenchError, match="sump"):
         bench.wiring_capacitance(CORE.replace("sump", "sumx"))
+    with pytest.raises(bench.BenchError, match="b_topp"):
+        bench.wiring_capacitance(CORE.replace("b_topp", "b_top"), "b")
     with pytest.raises(bench.BenchError, match="not a number"):
         bench.wiring_capacitance(CORE.replace("2e-15", "2x-15"))
 
@@ -223,8 +247,9 @@ def test_parameters_known(monkeypatch, kit):
     found, feedback, offset_sigma = bench.parameters(results(offset_mv=5.0), netlist, HEADER.format(kit=kit), 27)
     assert isinstance(found, Parameters)
 
-    summing = 2 * 15e-15 + 2e-15 + 15e-15 + 0.5e-15 + 202e-15
-    assert found.summing_capacitance == pytest.approx(summing)
+    summing = WIRING_A + 202e-15
+    assert found.summing_capacitance == pytest.approx(summing, rel=1e-9)
+    assert found.summing_capacitance_b == pytest.approx(WIRING_B + 202e-15, rel=1e-9)
     assert feedback == pytest.approx((15 + summing / 59e-15) / 8)
     assert found.ota_offset == pytest.approx(5e-3 / (feedback + 1))
     assert found.ota_noise == pytest.approx(300e-6 / feedback)

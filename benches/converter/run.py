@@ -232,21 +232,27 @@ def model_bench():
 
 def predicted_gains(environment, folder):
     """Each set's test-mode gain as the model's own frames and calibration give it, fed by cheap inputs of
-    this corner: the capacitor units and the summing-node wiring of the netlist and a closed-loop OTA sweep.
-    Settling, slewing, noise and offsets are set to their ideal values, because the noise-free frames of a
-    linear stage do not carry them into the gains."""
+    this corner: the capacitor units and each set's summing-node wiring of the netlist, a closed-loop OTA
+    sweep, and the model bench's small DAC step for the linear time constant. Linear settling does carry into
+    the gains, as G(1 - e) + e with e = exp(-75 ns/tau). That is about 2e-6 of a gain at tt, below the
+    frames' resolution of about 1.3e-5, but it can move a gain by one step. Slewing, noise and offsets are set
+    to their ideal values. The model's frames are noiseless in any case, and with its tt parameters the slew
+    rate left both gains unchanged and the OTA offset moved them by less than 2e-6."""
     bench = model_bench()
     netlist = Path(environment["netlist"]).read_text()
     bench.model_units(netlist)
     _, sweep = bench.simulate("ota_sweep", bench.sweep_deck(environment), bench.SWEEP_MEASURES, folder)
+    _, step = bench.simulate("small_step", bench.step_deck(environment, bench.SMALL_REFERENCE),
+                             ["start", "final", "window"], folder)
     table = bench.ota_table(sweep)
     found = Parameters.from_mapping({
         "vref": bench.VREF,
         "cap_matching": 0.0,
-        "summing_capacitance": bench.summing_capacitance(netlist, sweep),
+        "summing_capacitance": bench.summing_capacitance(netlist, sweep, "a"),
+        "summing_capacitance_b": bench.summing_capacitance(netlist, sweep, "b"),
         "ota_transfer": table,
         "swing": min(-table[0][0], table[-1][0]),
-        "time_constant": 1e-12,
+        "time_constant": bench.time_constant(step),
         "slew_rate": 1e12,
         "comparator_sigma": 0.0,
         "ota_offset": 0.0,

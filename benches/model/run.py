@@ -98,26 +98,35 @@ def farads(text):
     return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
-def wiring_capacitance(netlist):
-    """Extracted wire capacitance that set a's amplification adds to one summing node: every capacitor on
-    sump (the one to sumn twice, because sumn moves the other way), and set a's top plate to everything but
-    its own Cs and Cf bottom plates."""
-    total = 0.0
-    seen = False
+def wiring_capacitance(netlist, capset="a"):
+    """Extracted wire capacitance that one set's amplification adds to a summing node, the mean of the p and n
+    sides. While the set amplifies, its top plate and the summing node are one node. A capacitor to the
+    other side's node counts twice, because that node moves the other way, and one to the set's own Cs or
+    Cf bottom plate not at all."""
+    nodes = {side: {f"sum{side}", f"{capset}_top{side}"} for side in "pn"}
+    totals = {"p": 0.0, "n": 0.0}
+    seen = set()
     for line in subcircuit(netlist, "mdac_core")[1:-1]:
         fields = line.split()
         if len(fields) < 4 or not fields[0].lower().startswith("c"):
             continue
         ends = {fields[1].lower(), fields[2].lower()}
         value = farads(fields[3])
-        if "sump" in ends:
-            seen = True
-            total += value * (2 if "sumn" in ends else 1)
-        elif "a_topp" in ends and not ends & {"a_csp", "a_cfp"}:
-            total += value
-    if not seen:
-        raise BenchError("mdac_core carries no extracted capacitance on sump; is it the drawn core?")
-    return total
+        seen |= ends
+        for side, other in (("p", "n"), ("n", "p")):
+            inside = ends & nodes[side]
+            if len(inside) != 1 or len(ends) != 2:
+                continue
+            (far,) = ends - inside
+            if far in nodes[other]:
+                totals[side] += 2 * value
+            elif far not in (f"{capset}_cs{side}", f"{capset}_cf{side}"):
+                totals[side] += value
+    missing = sorted(set().union(*nodes.values()) - seen)
+    if missing:
+        raise BenchError(f"mdac_core carries no extracted capacitance on {', '.join(missing)}; "
+                         "is it the drawn core?")
+    return (totals["p"] + totals["n"]) / 2
 
 
 def kit_cap_matching(header):
@@ -381,15 +390,18 @@ def model_units(netlist):
     return cs, cf
 
 
-def summing_capacitance(netlist, sweep):
-    """The drawn wiring on a summing node and the input pair's gate at its operating point in the sweep."""
-    return wiring_capacitance(netlist) + abs(sweep["input_cgs"]) + abs(sweep["input_cgd"])
+def summing_capacitance(netlist, sweep, capset="a"):
+    """One set's drawn wiring on a summing node and the input pair's gate at its operating point in the sweep."""
+    return wiring_capacitance(netlist, capset) + abs(sweep["input_cgs"]) + abs(sweep["input_cgd"])
 
 
 def parameters(results, netlist, header, temperature):
     cs, cf = model_units(netlist)
     sweep = results["sweep"]
-    summing = summing_capacitance(netlist, sweep)
+    summing = summing_capacitance(netlist, sweep, "a")
+    summing_b = summing_capacitance(netlist, sweep, "b")
+
+    # the offset and noise benches run set a
     feedback = (cs + cf + summing / UNIT_CAPACITANCE) / cf
 
     # the model holds one ota offset for every seed, so it gets the nominal one, and review case R1 puts
@@ -412,6 +424,7 @@ def parameters(results, netlist, header, temperature):
         "vref": VREF,
         "cap_matching": kit_cap_matching(header),
         "summing_capacitance": summing,
+        "summing_capacitance_b": summing_b,
         "ota_transfer": table,
         "swing": min(-table[0][0], table[-1][0]),
         "time_constant": time_constant(results["step_small"]),
@@ -460,7 +473,8 @@ def main():
     dc_gain, swing_gain = table_gains_db(found.ota_transfer)
     print(f"ota_dc_gain_db = {dc_gain:.2f}")
     print(f"ota_swing_gain_db = {swing_gain:.2f}")
-    print(f"summing_capacitance_ff = {found.summing_capacitance * 1e15:.1f}")
+    print(f"summing_capacitance_a_ff = {found.summing_capacitance * 1e15:.1f}")
+    print(f"summing_capacitance_b_ff = {found.summing_capacitance_b * 1e15:.1f}")
     print(f"feedback = {feedback:.4f}")
     print(f"time_constant_ns = {found.time_constant * 1e9:.3f}")
     print(f"slew_rate_v_per_us = {found.slew_rate * 1e-6:.2f}")
