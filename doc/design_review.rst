@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed before circuit work by reading and hand calculation, and the numeric check of the
-calibration equations found two more faults. A second review of the plan added the cases R1 to R3, and the review of the first circuit
-added V1 to V6. Each
-finding is listed with its failing case, its severity, the fix and the test or run that covers it. A finding
+calibration equations found two more faults. A second review of the plan added the cases R1 to R3, the review
+of the first circuit and its short added V1 to V8, and the review of the drawn core, the model and the sequencer added X1 to
+X7. Each finding is listed with its failing case, its severity, the fix and the test or run that covers it. A finding
 marked *later* is covered by a part that is not built yet, and that part is on the pending list
 (signoff/pending).
 
@@ -220,3 +220,25 @@ marked *later* is covered by a part that is not built yet, and that part is on t
        difference is below 5 uV 0.5 ns before the short opens, which then leaves about 0.2 mV of
        injection, part of the pedestal (gain deck with the nodes saved, outside CI). The gain rows at every
        corner.
+   * - X1
+     - In a clean clone, ``make converter`` stopped at once ("there is no file build/layout/mdac_core.mag"),
+       because the target depended on the netlists only.
+     - serious
+     - The converter, model and crossing targets build the layout as well as the netlists.
+     - In a fresh clone of commit 63c5e81 with an empty HOME, ``make test`` passed 257 tests and ``make
+       converter`` exited 0 after 25.6 minutes (60.8 CPU-minutes) with the figures of the CI run of 8dc5c68
+       (0.1788 / 0.0637 LSB, 1.8644 mW, gains 0.0318 / 0.0314 %).
+   * - X4
+     - The summing-node short raised the offset that each amplification adds from 1.875 to about 2.55 times
+       the OTA offset, which moved the calibration cliff of review case R1 from about 8 mV to just past the
+       ota_offset row's 6 mV.
+     - medium
+     - The row stays at 6 mV and the cliff is recorded. The row reads the offset as r1/3.5 and the model as
+       r1 over its feedback factor plus one (3.57 at tt), so the row's 6 mV is 5.87 mV in the model and the
+       model bench's runs at plus and minus 6 mV lie 2 % beyond the row's limit. The measured 3 sigma is
+       3.70 mV (ff_cold).
+     - The model alone on the parameters that the model bench wrote at tt on commit 63c5e81, ten seeds, with
+       the OTA offset stepped: calibrated SFDR 85.7 dB at 5.7 mV, 84.2 at 5.8, 79.0 at 5.9, 75.2 at 6.0,
+       69.9 at 6.2 and 66.6 at 6.4 (68 dB is crossed near 6.3 mV), 79.5 and 75.5 dB at -5.9 and -6.0 mV.
+       The model bench prints the calibrated SFDR at plus and minus 6 mV at every corner (sfdr_offset_high_db,
+       sfdr_offset_low_db), and the row ota_offset holds the offset.

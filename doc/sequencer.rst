@@ -199,8 +199,9 @@ Flow
 tree, global and detailed routing, fill) with both library corners in every repair, then times the routed
 block in OpenROAD at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5 % derate, and counts
 routing DRC, KLayout DRC, antenna and electrical violations. The kit's whole-chip density rules are reported
-apart from the violations. One run of the script outside CI, on the RTL described here (commit 63c5e81 with
-this sequencer), gave:
+apart from the violations. The script is the command bench flow of the sign-off configuration, so CI
+judges its violations and worst slacks, and its cell count and cell area against half of the first design's.
+One run of the script outside CI, on the RTL of commit c0669e5, gave:
 
 .. list-table::
    :header-rows: 1
@@ -225,7 +226,7 @@ this sequencer), gave:
 The first design (commit 8dc5c68) synthesized to 11,258 cells and 154,837 um2 with 1,120 flip-flops and
 took 100 CPU-minutes in the same script. The flip-flops are 43 % of the area, because the kit has no
 flip-flop without reset, and 340 of them hold the chain's words. ``doc/plots/sequencer_layout.png`` shows the routed block of
-the first design.
+that run.
 
 Co-simulation with the converter
 --------------------------------

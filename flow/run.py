@@ -81,6 +81,20 @@ def klayout_drc(reports):
     return rules, len(density)
 
 
+def synthesis(reports):
+    """Return (cells, cell area in um2) from the flow's own synthesis report."""
+    path = reports / "synth_stat.txt"
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise FlowError(f"synthesis report {path}: {error}")
+    cells = re.findall(r"^\s*(\d+)\s+\S+\s+cells$", text, flags=re.MULTILINE)
+    area = re.findall(r"^\s*Chip area for module '\\?sequencer': (\S+)$", text, flags=re.MULTILINE)
+    if len(cells) != 1 or len(area) != 1:
+        raise FlowError(f"synthesis report {path}: no single cell count and chip area")
+    return int(cells[0]), number(area[0], "cell area")
+
+
 def timing(corner, results, work, env):
     library, scale = CORNERS[corner]
     platform = Path(env["PLATFORM_DIR"])
@@ -122,6 +136,7 @@ def main():
     base = Path("ihp-sg13g2") / "sequencer" / "base"
     results, logs, reports = work / "results" / base, work / "logs" / base, work / "reports" / base
     corners = {corner: timing(corner, results, work, env) for corner in CORNERS}
+    cells, area = synthesis(reports)
 
     # counted: detailed-routing DRC, the KLayout deck's rules, antenna nets, and slew, capacitance and
     # fanout limits at both corners. The deck's global density and fill-coverage rules are printed apart,
@@ -144,6 +159,8 @@ def main():
         print(f"hold_slack_{corner}_ns = {found['hold_slack_ns']:.4f}")
     print(f"setup_slack_ns = {min(found['setup_slack_ns'] for found in corners.values()):.4f}")
     print(f"hold_slack_ns = {min(found['hold_slack_ns'] for found in corners.values()):.4f}")
+    print(f"cells = {cells}")
+    print(f"cell_area_um2 = {area:.1f}")
     print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
 
 
