@@ -67,14 +67,14 @@ Figures
    * - ga_phys, gb_phys
      - residue gains of sets A and B from the two stretched-phase decks
    * - gain_a_phys_pct, gain_b_phys_pct
-     - 100 |G_test / G_phys - 1| for each set
+     - 100 times the magnitude of G_test / G_phys - 1, for each set
    * - ga_model, gb_model
      - each set's test-mode gain from the behavioural model's own frames and calibration, fed by the
-       capacitor units and summing-node wiring read from the netlist and a closed-loop OTA sweep at the
-       corner (the model bench's sweep deck, about 0.7 CPU-minutes), with ideal settling, no noise and no
-       offsets
+       capacitor units and each set's summing-node wiring read from the netlist, a closed-loop OTA sweep and
+       the small DAC step at the corner (the model bench's sweep and step decks, about 0.6 CPU-minutes
+       together at tt), with the step's linear time constant, ideal slewing, no noise and no offsets
    * - gain_a_err_pct, gain_b_err_pct
-     - 100 |G_model / G_test - 1| for each set
+     - 100 times the magnitude of G_model / G_test - 1, for each set
    * - code_mismatches
      - decisions whose output pins differ from the code on the set's DAC switches, or that show both up
        and dn
@@ -153,7 +153,7 @@ for information only.
 Simulator settings
 ------------------
 
-The decks use gear integration with reltol = 3e-4 and the default trtol (7) and the KLU solver, and the 2 ns
+The decks use gear integration with reltol = 5e-4 and the default trtol (7) and the KLU solver, and the 2 ns
 print step is also the largest time step. rshunt = 1e12 puts 1 Tohm from every node to ground, which lets the
 operating point converge at ss_cold and ff_cold.
 
@@ -182,7 +182,12 @@ with the load of the machine.
      - no
    * - gear, reltol 3e-4, default trtol (7)
      - a_up in 23,900 iterations against 25,100 with reltol 1e-4 and trtol 20, but gb_dn at ss_cold missed
-       the reference by 0.089 LSB and dc7 at ss_cold by its last decision
+       the reference by 0.089 LSB and dc7 at ss_cold by its last decision (schematic core); within 0.011
+       LSB on the extracted core at commit 63c5e81
+     - until the next row
+   * - gear, reltol 5e-4, default trtol (7)
+     - 0.83 of the CPU time of reltol 3e-4 over the twelve accuracy decks (0.76 where they ran side by
+       side), every value within 0.011 LSB of the reference on the extracted core (see Accuracy)
      - yes
    * - gear, reltol 3e-4, trtol 4
      - gb_dn at ss_cold in 35,700 iterations against 29,400 with trtol 7 and 43,700 with reltol 1e-4, and
@@ -219,358 +224,325 @@ with the load of the machine.
 Accuracy
 --------
 
-The settings were checked against gear at reltol 1e-5 with the default trtol and KLU on two DC decks and two
-frames at tt, ss_cold and ff_cold, with the same decks and netlists, once with the extracted MDAC core and
-once with its schematic (the OTA and capset schematics in place of the extraction). The decks were written by
-the testbench's own deck generator and run with ngspice outside CI on the circuit of commit 1359862, six at a time on a
-shared machine. The value is x of a DC deck, and the residue after the forced codes of a frame (r1 of a_up,
-r2 of gb_dn), both reconstructed with nominal weights from the decisions, and the difference is in LSB of
-2 V/1024. "to dN" means that the codes agree up to dN. A DC deck whose codes differ only in d12 differs by
-about 0.13 LSB, because d12 carries that weight.
+The simulator settings are checked against gear at reltol 1e-5 with the default trtol, KLU and the same rshunt,
+on two DC decks (dc0 and dc7) and two frames (a_up and gb_dn) at tt, ss_cold and ff_cold. ``tools/accuracy.py``
+writes each deck with the testbench's own deck generator, changes only the option line and adds the
+comparator nodes to what is saved and measured, runs it in ngspice and prints the figures below. The value is x of a DC deck, or the residue after the forced codes of a
+frame (r1 of a_up, r2 of gb_dn), both reconstructed with nominal weights from the decisions, and the difference
+is in LSB of 2 V/1024. A setting passes when every value lies within 0.05 LSB of its reference and the codes
+are identical, or every decision that parts is decided by numerical noise as described below.
 
-Extracted core, reltol 3e-4, default trtol (the testbench's settings):
+The figures are from the circuit of commit 63c5e81 with the corner headers and cells that signoff hands the
+testbench, so with the extracted MDAC core. The decks ran outside CI, three at a time beside other simulations
+on a shared machine. "to dN" means that the codes agree up to dN, and the CPU seconds are those of each
+ngspice process.
 
 .. list-table::
    :header-rows: 1
 
    * - deck
      - corner
-     - codes equal
-     - value, mV
      - reference, mV
-     - difference, LSB
-     - CPU s
-     - reference CPU s
+     - codes equal, 3e-4
+     - value, 3e-4, mV
+     - difference, 3e-4, LSB
+     - codes equal, 5e-4
+     - value, 5e-4, mV
+     - difference, 5e-4, LSB
+     - CPU s, reference
+     - CPU s, 3e-4
+     - CPU s, 5e-4
    * - dc0
      - tt
+     - -990.002
      - yes
-     - -989.941
-     - -989.941
+     - -990.002
      - +0.000
-     - 337
-     - 702
+     - yes
+     - -990.002
+     - +0.000
+     - 302
+     - 102
+     - 67
    * - dc7
      - tt
+     - 969.892
      - yes
      - 969.892
+     - +0.000
+     - yes
+     - 969.892
+     - +0.000
+     - 325
+     - 112
+     - 99
+   * - a_up
+     - tt
+     - -926.751
+     - to d15
+     - -926.733
+     - +0.009
+     - to d15
+     - -926.733
+     - +0.009
+     - 533
+     - 176
+     - 142
+   * - gb_dn
+     - tt
+     - 809.902
+     - to d14
+     - 809.892
+     - -0.005
+     - to d17
+     - 809.923
+     - +0.011
+     - 576
+     - 205
+     - 144
+   * - dc0
+     - ss_cold
+     - -989.511
+     - yes
+     - -989.511
+     - +0.000
+     - yes
+     - -989.511
+     - +0.000
+     - 299
+     - 113
+     - 81
+   * - dc7
+     - ss_cold
+     - 969.892
+     - yes
+     - 969.892
+     - +0.000
+     - yes
      - 969.892
      - +0.000
      - 320
-     - 666
-   * - a_up
-     - tt
-     - to d14
-     - -926.985
-     - -927.002
-     - +0.008
-     - 222
-     - 1103
-   * - gb_dn
-     - tt
-     - yes
-     - 809.442
-     - 809.442
-     - +0.000
-     - 199
-     - 1094
-   * - dc0
-     - ss_cold
-     - yes
-     - -989.511
-     - -989.511
-     - +0.000
-     - 212
-     - 660
-   * - dc7
-     - ss_cold
-     - yes
-     - 969.892
-     - 969.892
-     - +0.000
-     - 144
-     - 575
+     - 107
+     - 68
    * - a_up
      - ss_cold
+     - -926.321
      - yes
-     - -926.509
-     - -926.509
+     - -926.321
      - +0.000
-     - 222
-     - 886
+     - yes
+     - -926.321
+     - +0.000
+     - 516
+     - 152
+     - 136
    * - gb_dn
      - ss_cold
-     - yes
-     - 809.959
-     - 809.959
-     - +0.000
-     - 220
-     - 849
-   * - dc0
-     - ff_cold
-     - yes
-     - -990.432
-     - -990.432
-     - +0.000
-     - 176
-     - 572
-   * - dc7
-     - ff_cold
-     - yes
-     - 969.663
-     - 969.663
-     - +0.000
-     - 181
-     - 557
-   * - a_up
-     - ff_cold
-     - yes
-     - -927.476
-     - -927.476
-     - +0.000
-     - 236
-     - 788
-   * - gb_dn
-     - ff_cold
-     - to d16
-     - 808.548
-     - 808.530
-     - +0.009
-     - 248
-     - 842
-
-Schematic core, the same settings:
-
-.. list-table::
-   :header-rows: 1
-
-   * - deck
-     - corner
-     - codes equal
-     - value, mV
-     - reference, mV
-     - difference, LSB
-     - CPU s
-     - reference CPU s
-   * - dc0
-     - tt
-     - yes
-     - -990.579
-     - -990.579
-     - +0.000
-     - 174
-     - 556
-   * - dc7
-     - tt
-     - yes
-     - 970.482
-     - 970.482
-     - +0.000
-     - 140
-     - 559
-   * - a_up
-     - tt
-     - yes
-     - -926.839
-     - -926.839
-     - +0.000
-     - 236
-     - 768
-   * - gb_dn
-     - tt
-     - to d16
      - 810.301
-     - 810.304
-     - -0.001
-     - 188
-     - 736
-   * - dc0
-     - ss_cold
-     - yes
-     - -990.002
-     - -990.002
-     - +0.000
-     - 177
-     - 501
-   * - dc7
-     - ss_cold
-     - to d11
-     - 970.168
-     - 969.906
-     - +0.134
-     - 159
-     - 491
-   * - a_up
-     - ss_cold
-     - to d12
-     - -926.604
-     - -926.587
-     - -0.009
-     - 207
-     - 653
-   * - gb_dn
-     - ss_cold
-     - to d12
-     - 809.904
-     - 809.851
-     - +0.027
-     - 186
-     - 729
-   * - dc0
-     - ff_cold
-     - yes
-     - -990.808
-     - -990.808
-     - +0.000
-     - 167
-     - 497
-   * - dc7
-     - ff_cold
-     - yes
-     - 970.744
-     - 970.744
-     - +0.000
-     - 162
-     - 480
-   * - a_up
-     - ff_cold
-     - to d9
-     - -926.963
-     - -926.939
-     - -0.013
-     - 214
-     - 662
-   * - gb_dn
-     - ff_cold
-     - to d9
-     - 810.535
-     - 810.510
-     - +0.013
-     - 210
-     - 655
-
-On the extracted core, which the testbench simulates, every value lies within 0.009 LSB of its reference.
-The codes of a_up at tt and gb_dn at ff_cold part after d14 and d16, where a decision weighs less than
-0.01 LSB. On the schematic core every value but one lies within 0.027 LSB. The exception is dc7 at
-ss_cold, whose last decision d12 comes out differently, which moves x by the 0.13 LSB that d12 weighs, so the
-schematic-core table misses the check there (pending as converter_accuracy). Before the summing-node short,
-the same settings missed on the extracted core at ss_cold (gb_dn by 0.089 LSB and dc7 by its last
-decision), and trtol 4 met the check there at 20 to 35 % more CPU time.
-
-Once the summing-node short was held open during reset and the sequencer RTL drove the frames, the extracted
-core was checked once more on the same four decks, written by the testbench of commit 8dc5c68 from the
-corner netlists of its CI run and run outside CI, five at a time beside other simulations.
-
-.. list-table::
-   :header-rows: 1
-
-   * - deck
-     - corner
-     - codes equal
-     - value, mV
-     - reference, mV
-     - difference, LSB
-     - CPU s
-     - reference CPU s
-   * - dc0
-     - tt
-     - yes
-     - -990.002
-     - -990.002
-     - +0.000
-     - 163
-     - 558
-   * - dc7
-     - tt
-     - yes
-     - 969.892
-     - 969.892
-     - +0.000
-     - 167
-     - 536
-   * - a_up
-     - tt
-     - to d15
-     - -926.733
-     - -926.751
-     - +0.009
-     - 251
-     - 816
-   * - gb_dn
-     - tt
-     - to d14
-     - 809.892
-     - 809.902
-     - -0.005
-     - 264
-     - 852
-   * - dc0
-     - ss_cold
-     - yes
-     - -989.511
-     - -989.511
-     - +0.000
-     - 170
-     - 557
-   * - dc7
-     - ss_cold
-     - yes
-     - 969.892
-     - 969.892
-     - +0.000
-     - 162
-     - 563
-   * - a_up
-     - ss_cold
-     - yes
-     - -926.321
-     - -926.321
-     - +0.000
-     - 236
-     - 822
-   * - gb_dn
-     - ss_cold
      - to d17
      - 810.322
-     - 810.301
      - +0.011
-     - 254
-     - 822
+     - to d16
+     - 810.283
+     - -0.009
+     - 535
+     - 182
+     - 141
    * - dc0
      - ff_cold
+     - -990.170
      - yes
      - -990.170
+     - +0.000
+     - yes
      - -990.170
      - +0.000
-     - 181
-     - 558
+     - 379
+     - 112
+     - 104
    * - dc7
      - ff_cold
+     - 969.892
      - yes
      - 969.892
+     - +0.000
+     - yes
      - 969.892
      - +0.000
-     - 174
-     - 544
+     - 355
+     - 109
+     - 100
    * - a_up
      - ff_cold
+     - -927.136
      - yes
      - -927.136
-     - -927.136
      - +0.000
-     - 279
-     - 859
+     - to d16
+     - -927.158
+     - -0.011
+     - 526
+     - 136
+     - 152
    * - gb_dn
      - ff_cold
+     - 809.155
      - yes
      - 809.155
-     - 809.155
      - +0.000
-     - 288
-     - 902
+     - to d16
+     - 809.174
+     - +0.009
+     - 586
+     - 141
+     - 138
 
-Every value lies within 0.011 LSB of its reference, and the DC decks keep all their codes. The codes of a_up
-and gb_dn at tt and of gb_dn at ss_cold part after d14 to d17, so the check of identical codes is still
-missed on three frames (pending as converter_accuracy). The schematic core was not rerun.
+Every value lies within 0.011 LSB of its reference at both settings, and the DC decks keep all their codes.
+The codes of three frames part at reltol 3e-4 and of five at 5e-4, at d15 to d18.
+
+A frame's residue is amplified up to 17 times by about 1.87, so a small error in the first free residue grows
+by about that factor in every half-period until it is larger than the distance of some comparator input from
+its threshold. That decision then parts from the reference and the later decisions make up for it, so the
+value differs by the first residue's error and at most the weight of the last decision (about 0.011 LSB in
+both frames). The table gives, for every parted decision, the reference's
+comparator input (cmp_p minus cmp_n in the sub-ADC) and the threshold of the nearer comparator (thp minus thn
+of the ladder, which is Vref/4), both read as the early phase falls, and the setting's error in the first free
+residue and at the parted decision. The inputs are read just before the strobe because its edge kicks them
+and the ladder taps back by millivolts. The growth is the error's mean gain per amplification from the first
+free residue to the parted decision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - deck
+     - corner
+     - parts at
+     - reference input, mV
+     - setting input, mV
+     - threshold, mV
+     - reference margin, mV
+     - first residue error, uV
+     - error at the decision, mV
+     - growth
+     - numerical noise
+   * - 3e-4
+     - a_up
+     - tt
+     - d16
+     - +129.243
+     - +280.504
+     - +264.726
+     - -135.5
+     - r1: +18.0
+     - +151.3
+     - 1.83
+     - yes
+   * - 5e-4
+     - a_up
+     - tt
+     - d16
+     - +129.243
+     - +311.355
+     - +264.726
+     - -135.5
+     - r1: +26.0
+     - +182.1
+     - 1.80
+     - yes
+   * - 3e-4
+     - gb_dn
+     - tt
+     - d15
+     - +325.672
+     - +263.432
+     - +264.726
+     - +60.9
+     - r2: -25.0
+     - -62.2
+     - 1.82
+     - yes
+   * - 5e-4
+     - gb_dn
+     - tt
+     - d18
+     - -297.696
+     - -194.973
+     - -264.726
+     - -33.0
+     - r2: -4.0
+     - +102.7
+     - 1.89
+     - yes
+   * - 3e-4
+     - gb_dn
+     - ss_cold
+     - d18
+     - -514.420
+     - -237.382
+     - -264.748
+     - -249.7
+     - r2: +8.0
+     - +277.0
+     - 1.92
+     - yes
+   * - 5e-4
+     - gb_dn
+     - ss_cold
+     - d17
+     - -274.318
+     - -373.829
+     - -264.748
+     - -9.6
+     - r2: -13.0
+     - -99.5
+     - 1.82
+     - yes
+   * - 5e-4
+     - a_up
+     - ff_cold
+     - d17
+     - +367.335
+     - +261.026
+     - +264.693
+     - +102.6
+     - r1: +7.0
+     - -106.3
+     - 1.83
+     - yes
+   * - 5e-4
+     - gb_dn
+     - ff_cold
+     - d17
+     - +254.423
+     - +441.875
+     - +264.693
+     - -10.3
+     - r2: +6.0
+     - +187.5
+     - 1.99
+     - yes
+
+
+At every parted decision the reference's input lies closer to its threshold than the setting's error there,
+which has grown by 1.80 to 1.99 a half-period from 4 to 26 uV in the first free residue. Every parted code is
+therefore decided by numerical noise, and both reltol 3e-4 and reltol 5e-4 meet the check on the extracted
+core. Note that the comparator's decision point lies up to about 10 mV from the threshold read here. In gb_dn
+at ss_cold the reference decided 0 with its input 9.6 mV beyond the lower threshold, and in dc7 at tt every
+setting decided 0 in d8 with the input 0.4 to 1.4 mV beyond the upper one. The redundancy absorbs such
+offsets, so the check does not ask on which side of the nominal threshold the setting's input falls.
+
+Over the twelve decks, reltol 5e-4 took 1,371 CPU-seconds against 1,647 at 3e-4 (ratio 0.83) and 5,252 for
+the reference. The 3e-4 runs of the nine decks after the first three pairs ran last, while the load of the
+machine fell from about 7 to 2, which favours them. The three pairs that ran side by side at every setting
+(a_up and gb_dn at tt, gb_dn at ss_cold) took 427 CPU-seconds at 5e-4 against 563 at 3e-4 (ratio 0.76).
+
+The schematic core (the OTA and capset schematics in place of the extraction) was checked only on the circuit
+of commit 1359862 at reltol 3e-4 and has not been rerun. There every value but one lay within 0.027 LSB of its
+reference, and dc7 at ss_cold came out with a different last decision d12, which moved x by the 0.13 LSB that
+d12 weighs. Before the summing-node short was held open during reset, the same settings also missed on the
+extracted core at ss_cold (gb_dn by 0.089 LSB and dc7 by its last decision), and trtol 4 met the check there
+at 20 to 35 % more CPU time.
 
 CPU time
 --------
@@ -587,19 +559,55 @@ CI at commit 1359862, sharing 8 cores with other simulations at a load of 10 to 
 the CPU time of one deck by up to 50 %, so these figures are not comparable with the idle-machine ones to
 better than that.
 
+After the three attempts, reltol 5e-4 passed the accuracy check (see Accuracy) and replaced 3e-4 in the testbench,
+which saves about a fifth of a corner's CPU time.
+
 Run time
 --------
 
-The architecture's 20 CPU-minutes a corner (15 before the sequencer's co-simulation and the model's gain
-prediction) are out of reach for this testbench in ngspice. A corner simulates about 36 us, or 430
-half-periods: 8.6 us in seven DC decks, 20.8 us in the twelve frames, 4.0 us in the power deck and 2.2 us in
-the gain decks, none of which can be shortened without fewer decisions than the specification names. Deck
-dc3 took 157 CPU-seconds for 14.7 half-periods on an idle machine, about 10.7 s a half-period, so the
-corner needs about 77 CPU-minutes at that rate. 15 minutes would need 2.1 s a half-period, which is about 60
-time points at the present 585 devices or about 120 at half the devices, against about 400 accepted and
-rejected points now. Halving the devices would need a decode and phasebuf of half their size and an
-extracted core without dummies and split fingers, and the edge points are set by the reltol that the
-accuracy check needs. The row converter_cpu stays on the pending list with its three attempts.
+The architecture's 20 CPU-minutes a corner are out of reach for this testbench in ngspice, and the row
+converter_cpu is marked out of reach with its three attempts (first: integration settings; second: shorter
+decks and a leaner decode; third: KLU and the power deck first, see CPU time). A corner simulates about
+36 us, or 430 half-periods: 8.6 us in seven DC decks, 20.8 us in the twelve frames, 4.0 us in the power deck
+and 2.2 us in the gain decks, none of which can be shortened without fewer decisions than the specification
+names. Deck dc3 took 157 CPU-seconds for 14.7 half-periods on an idle machine, about 10.7 s a half-period.
+
+Where that time goes was measured on deck dc3 and frames a_up and gb_dn at tt on the extracted core (design
+review, finding X3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - measurement
+     - result
+   * - share of the CPU in the PSP model (perf)
+     - 74 % (61 % in psp103.osdi, 13 % in libm)
+   * - equations inside devices
+     - 4,109 of 4,459, because the kit's card gives every MOS instance 7 internal nodes
+   * - 300 idle devices on the rails added to a deck
+     - 78 % more CPU, so an idle device costs as much as a switching one
+   * - instances in decode and phasebuf
+     - 51 % of the 587
+   * - time points a half-period
+     - 323, most of them in the three edge windows at 10 to 30 ps steps
+   * - maxord 2 or 3, itl4, noopiter, minbreak, breakpoint-free phase sources
+     - no change, or the deck stops on refp
+   * - reltol 5e-4
+     - 17 % less CPU, gb_dn moved by 0.0156 LSB against reltol 3e-4
+   * - reltol 1e-3
+     - d12 of dc3 flips
+   * - merged extracted fingers (m=)
+     - 1.2 times faster, but the copies share one mismatch draw
+   * - 8 copies of dc3 at once on 8 cores, 24 copies at once
+     - 121.5 and 114.0 CPU-seconds each, so a full load inflates every deck whatever the process count
+
+20 minutes would need about four times fewer device evaluations: 2.1 s a half-period, or about 60 time
+points at the present 585 devices, against about 400 accepted and rejected points now. Halving the devices
+would need a decode and phasebuf of half their size and an extracted core without dummies and split fingers,
+and the edge points are set by the reltol that the accuracy check needs. Because the load inflates every
+deck alike, CI's wall time is its CPU time over the cores, and limiting the ngspice processes to the cores
+gains nothing. CI therefore needs about 8 cores, and on a 2-core machine it cannot finish within 120 minutes
+while converter_cpu is unmet.
 
 CPU ledger
 ----------

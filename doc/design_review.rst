@@ -242,3 +242,33 @@ marked *later* is covered by a part that is not built yet, and that part is on t
        69.9 at 6.2 and 66.6 at 6.4 (68 dB is crossed near 6.3 mV), 79.5 and 75.5 dB at -5.9 and -6.0 mV.
        The model bench prints the calibrated SFDR at plus and minus 6 mV at every corner (sfdr_offset_high_db,
        sfdr_offset_low_db), and the row ota_offset holds the offset.
+   * - X2
+     - The test-mode sequencer synthesized to 11,258 cells and 154,837 um2 (1,120 flip-flops), six times the
+       drawn MDAC core, and its flow took 54 to 100 CPU-minutes, so the flow's rows stayed outside CI.
+     - serious
+     - A lean sequencer: words of 20 fraction bits, 1/ga, 1/gb and 1/N loaded by the tester, one serial
+       multiplier and divider, and each repeat evaluated before the next in place of the per-position
+       decision counts, which costs test time (66 ms a pass at N = 64 against 4 ms). Asynchronous reset
+       saved the gate in front of every flip-flop. The flow is the command bench flow of the configuration.
+     - Rows flow_violations, setup_slack, hold_slack, sequencer_cells and sequencer_area in CI. One run of
+       the flow bench at commit 92aef2e (``signoff sim``): 4,119 cells, 65,340 um2, violations 0, setup slack
+       47.9 ns, hold slack 0.124 ns, 19.3 CPU-minutes. The sequencer bench (failures 0), the reset test
+       (unknown outputs 0) and the frame-order fault (38 failures on the patched copy) follow the new chain,
+       and frame ga_up at tt through d_cosim gave the same pin voltages as with the first design.
+   * - X5
+     - The datasheet called the top-plate wiring equal between the sets within 1 %, but set B's two top
+       plates couple by 5.65 fF and set A's do not, and the model used set A's and sump's wiring for both
+       sets.
+     - minor
+     - The datasheet's layout section gives the extracted wiring per set and side, and the model takes each
+       set's own summing-node capacitance (92.4 fF of wiring for set A, 98.3 fF for set B).
+     - The datasheet's layout table; tests ``test_wiring_capacitance*`` and
+       ``test_each_set_takes_its_own_summing_capacitance``. The model bench at tt moved from 86.07 to 86.17 dB
+       calibrated SFDR.
+   * - X6
+     - The converter's gain prediction set the linear time constant to 1 ps and said that linear settling
+       does not carry into the test-mode gains, while the model's weights give G' = G(1 - e) + e.
+     - minor
+     - The prediction runs the model bench's small DAC step (12 CPU-seconds at tt) and takes its time
+       constant, 6.12 ns at tt, which moves a gain by about 2e-6.
+     - Rows gain_weight_a and gain_weight_b at every corner in CI.

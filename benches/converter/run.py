@@ -43,14 +43,15 @@ OUTPUTS = ("da_up", "da_dn", "db_up", "db_dn")
 DAC = ("xdut.a_dp", "xdut.a_dn", "xdut.b_dp", "xdut.b_dn")
 SEQUENCER_SOURCES = (ROOT / "benches" / "converter" / "frame_sequencer.sv", ROOT / "rtl" / "sequencer.sv")
 
-# reltol 3e-4 with the default trtol stays within 0.05 LSB of gear at reltol 1e-5 on the checked decks
-# (doc/converter.rst). reltol 3e-4 with trtol 20 and trapezoidal integration are faster but move codes,
-# and trapezoidal integration also stops with "timestep too small" on some decks. KLU halves the
-# factor time of the 4,400 equations and leaves the pins within 3e-11 V.
+# reltol 5e-4 with the default trtol stays within 0.011 LSB of gear at reltol 1e-5 on the checked decks, and
+# the late codes that part from it are decided by integration noise (converter testbench notes, section
+# Accuracy). trtol 20 and trapezoidal integration are faster but move codes, and trapezoidal integration also
+# stops with "timestep too small" on some decks. KLU halves the factor time of the 4,400 equations and leaves
+# the pins within 3e-11 V.
 # rshunt of 1 Tohm gives the operating point a path to ground at every node, and without it the
 # operating point fails at ss_cold and ff_cold. A summing node at 1.5 V leaks 1.5 pA through it,
 # which moves the residue by well under 1 uV in one half-period.
-SETTINGS = "klu method=gear reltol=3e-4 rshunt=1e12"
+SETTINGS = "klu method=gear reltol=5e-4 rshunt=1e12"
 
 
 class BenchError(RuntimeError):

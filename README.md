@@ -93,7 +93,8 @@ make sequencer      # the sequencer's Verilator testbench and Icarus reset test
 | `make converter` | runs the converter testbench at tt, prints its decision record and figures |
 | `make model` | runs the model bench at tt: block runs, then the model's figures with raw and calibrated weights |
 | `make sequencer` | builds and runs the sequencer's Verilator testbench and Icarus reset test |
-| `python3 flow/run.py` | takes the sequencer through the stock OpenROAD flow at the slow and fast corners (about 90 CPU-minutes) |
+| `python3 flow/run.py` | takes the sequencer through the stock OpenROAD flow at the slow and fast corners (about 20 CPU-minutes); CI runs it as the bench flow |
+| `make mismatch` | runs the converter testbench on three fixed-seed mismatch samples at ff_cold, one at a time (about 50 to 60 CPU-minutes each), and writes `doc/mismatch.rst`; outside CI |
 | `make crossings` | runs each block's shortest bench at the crossings and writes `doc/crossings.rst` |
 | `make compare-schematics REF=commit` | netgen of each leaf cell against its netlist at an earlier commit |
 
@@ -113,7 +114,7 @@ drawn core), prints `signoff/pending` and its own CPU time.
 | IHP SG13G2 PDK | in `$PDK_ROOT/ihp-sg13g2` |
 | Python 3.11, numpy, pytest | the product code in `ansca/` and its tests |
 | Verilator 5, Icarus Verilog 13 | the sequencer's testbench and reset test; Icarus (with libvvp) also runs the sequencer inside the converter's frame decks |
-| Yosys (read_slang), OpenROAD-flow-scripts | the sequencer's flow in `flow/`, outside CI |
+| Yosys (read_slang), OpenROAD-flow-scripts | the sequencer's flow in `flow/`, run by CI as the bench flow (`$FLOW_HOME` must point at its flow folder) |
 
 The product code needs only numpy. scipy was not needed by any of it, so it is not installed.
 `tools/plot_dc.py` (DC error from a decision record), `tools/plot_model.py` (the model's spectrum and INL from
