@@ -117,9 +117,9 @@ from the behavioural model fed by block runs of the same corner. DC error, INL a
      - transistors
 
 The power at corners other than tt comes from the converter testbench's power deck of the same run; the
-specification bounds it at tt only. Three mismatch samples at ff_cold, the worst corner for the calibrated DC
-error, gave 0.123, 0.058 and 0.097 LSB calibrated (0.103, 0.202 and 0.140 nominal) in runs of the converter
-testbench outside CI on the circuit of commit 50bb760, with piecewise-linear drive of the frames. ``doc/plots/dc_error_tt.png`` shows the DC error at tt with both sets of
+specification bounds it at tt only. Three fixed-seed mismatch samples at ff_cold, the worst corner for the
+calibrated DC error, gave 0.037, 0.065 and 0.132 LSB calibrated (0.115, 0.340 and 0.269 nominal) in ``make
+mismatch`` outside CI on the circuit of commit 63c5e81 at reltol 3e-4 (Calibrated DC error under mismatch). ``doc/plots/dc_error_tt.png`` shows the DC error at tt with both sets of
 weights (``tools/plot_dc.py`` on the run's decision record), ``doc/plots/spectrum_tt.png`` and
 ``doc/plots/inl_tt.png`` the model's spectrum and INL at tt for the seed with the lowest calibrated SFDR
 (``tools/plot_model.py`` on the run's model parameters), and ``doc/plots/settle_tt.png`` the settling steps
@@ -221,6 +221,12 @@ at -1.04, and scales the gains so that (GA - 1)/(GB - 1) equals the ratio of the
 zero-input frames cannot separate GA from GB. The calibrated DAC steps keep one common scale factor from the
 nominal start, which endpoint-corrected figures do not see.
 
+On the die, the test-mode sequencer (``rtl/sequencer.sv``) runs the frames, evaluates each residue with the
+weights that the tester loaded, averages the repeats and shifts the six estimates out. The tester applies the
+damped update and the normalization and loads the next pass (Production test and calibration). The sequencer
+synthesizes to 4,119 cells and 65,340 um2 of cell area in the kit's stock OpenROAD flow, and a pass takes
+1.1 ms at one repeat a frame and 66 ms at 64 repeats (Test-mode sequencer, section Arithmetic).
+
 Residue gain
 ------------
 
@@ -238,10 +244,15 @@ The short also removes the offset that the OTA input capacitance used to store b
 held open while trk keeps the OTA in reset, because closed it pulls the inputs together against the reset
 switches and raises the offset that the reset output leaves on the feedback capacitors. A 1 mV offset in
 series with one OTA input then gives 3.5 to 3.7 mV of zero-input residue over the corners. Review case R1
-bounds the offset with pedestal at 6 mV (3 sigma). In the behavioural model (``python3 -m ansca.model
+bounds the offset with pedestal at 6 mV (3 sigma), which the ota_offset row reads as the zero-input residue
+r1/3.5. The model's offset is r1 over its feedback factor plus one (3.57 at tt), so the row's 6 mV is
+5.87 mV in the model, and the model bench's runs at plus and minus 6 mV lie 2 % beyond the row's limit. In the behavioural model (``python3 -m ansca.model
 tests/cases/model_typical.toml``, typed-in typical parameters, not block runs) the zba_dn frame's residue
 leaves the range from which the following decisions converge once the offset passes about 6.1 mV, and the
-calibrated SFDR falls from 86 dB at 6 mV to 65 dB at 7 mV. The offset bench gives 3.70 mV at ff_cold, the
+calibrated SFDR falls from 86 dB at 6 mV to 65 dB at 7 mV. On the parameters that the model bench wrote at tt
+(commit 63c5e81, ten seeds, the model alone with the offset stepped) the cliff starts earlier. The calibrated
+SFDR is 85.7 dB at 5.7 mV, 79.0 dB at 5.9 mV, 75.2 dB at 6.0 mV and 66.6 dB at 6.4 mV, so 68 dB is crossed
+near 6.3 mV. The offset bench gives 3.70 mV at ff_cold, the
 worst corner (20 samples each at tt, ss_hot and ff_cold, outside CI).
 
 Model figures

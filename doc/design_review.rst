@@ -228,6 +228,31 @@ marked *later* is covered by a part that is not built yet, and that part is on t
      - In a fresh clone of commit 63c5e81 with an empty HOME, ``make test`` passed 257 tests and ``make
        converter`` exited 0 after 25.6 minutes (60.8 CPU-minutes) with the figures of the CI run of 8dc5c68
        (0.1788 / 0.0637 LSB, 1.8644 mW, gains 0.0318 / 0.0314 %).
+   * - X2
+     - The test-mode sequencer synthesized to 11,258 cells and 154,837 um2 (1,120 flip-flops), six times the
+       drawn MDAC core, and its flow took 54 to 100 CPU-minutes, so the flow's rows stayed outside CI.
+     - serious
+     - A lean sequencer: words of 20 fraction bits, 1/ga, 1/gb and 1/N loaded by the tester, one serial
+       multiplier and divider, and each repeat evaluated before the next in place of the per-position
+       decision counts, which costs test time (66 ms a pass at N = 64 against 4 ms). Asynchronous reset
+       saved the gate in front of every flip-flop. The flow is the command bench flow of the configuration.
+     - Rows flow_violations, setup_slack, hold_slack, sequencer_cells and sequencer_area in CI. One run of
+       the flow bench at commit 92aef2e (``signoff sim``): 4,119 cells, 65,340 um2, violations 0, setup slack
+       47.9 ns, hold slack 0.124 ns, 19.3 CPU-minutes. The sequencer bench (failures 0), the reset test
+       (unknown outputs 0) and the frame-order fault (38 failures on the patched copy) follow the new chain,
+       and frame ga_up at tt through d_cosim gave the same pin voltages as with the first design.
+   * - X3
+     - The converter's 20 CPU-minutes a corner are out of reach in ngspice. PSP evaluation is 74 % of a
+       deck's CPU, an idle device costs as much as a switching one, 323 time points fall in each
+       half-period, no simulator option kept the answers with more than 17 % gained, and merged fingers
+       share one mismatch draw.
+     - serious
+     - converter_cpu is marked out of reach with its three attempts and stays on the pending list with its
+       best figure. reltol 5e-4 passed the accuracy check and replaced 3e-4. CI's wall time is its CPU time
+       over the cores, so it needs about 8 cores and cannot finish on 2 within 120 minutes while the row is
+       unmet (README).
+     - The converter's cpu_min at every corner and the CPU and wall time that .ci/run prints (converter
+       testbench notes, CPU ledger).
    * - X4
      - The summing-node short raised the offset that each amplification adds from 1.875 to about 2.55 times
        the OTA offset, which moved the calibration cliff of review case R1 from about 8 mV to just past the
@@ -242,19 +267,6 @@ marked *later* is covered by a part that is not built yet, and that part is on t
        69.9 at 6.2 and 66.6 at 6.4 (68 dB is crossed near 6.3 mV), 79.5 and 75.5 dB at -5.9 and -6.0 mV.
        The model bench prints the calibrated SFDR at plus and minus 6 mV at every corner (sfdr_offset_high_db,
        sfdr_offset_low_db), and the row ota_offset holds the offset.
-   * - X2
-     - The test-mode sequencer synthesized to 11,258 cells and 154,837 um2 (1,120 flip-flops), six times the
-       drawn MDAC core, and its flow took 54 to 100 CPU-minutes, so the flow's rows stayed outside CI.
-     - serious
-     - A lean sequencer: words of 20 fraction bits, 1/ga, 1/gb and 1/N loaded by the tester, one serial
-       multiplier and divider, and each repeat evaluated before the next in place of the per-position
-       decision counts, which costs test time (66 ms a pass at N = 64 against 4 ms). Asynchronous reset
-       saved the gate in front of every flip-flop. The flow is the command bench flow of the configuration.
-     - Rows flow_violations, setup_slack, hold_slack, sequencer_cells and sequencer_area in CI. One run of
-       the flow bench at commit 92aef2e (``signoff sim``): 4,119 cells, 65,340 um2, violations 0, setup slack
-       47.9 ns, hold slack 0.124 ns, 19.3 CPU-minutes. The sequencer bench (failures 0), the reset test
-       (unknown outputs 0) and the frame-order fault (38 failures on the patched copy) follow the new chain,
-       and frame ga_up at tt through d_cosim gave the same pin voltages as with the first design.
    * - X5
      - The datasheet called the top-plate wiring equal between the sets within 1 %, but set B's two top
        plates couple by 5.65 fF and set A's do not, and the model used set A's and sump's wiring for both
@@ -272,3 +284,14 @@ marked *later* is covered by a part that is not built yet, and that part is on t
      - The prediction runs the model bench's small DAC step (12 CPU-seconds at tt) and takes its time
        constant, 6.12 ns at tt, which moves a gain by about 2e-6.
      - Rows gain_weight_a and gain_weight_b at every corner in CI.
+   * - X7
+     - converter_accuracy stayed pending because late codes of a_up and gb_dn parted from the reltol 1e-5
+       reference while every value lay within 0.011 LSB.
+     - minor
+     - For each parted code the reference's comparator input is compared with its threshold and with the
+       setting's integration error, which grows by the residue gain from 4 to 26 uV in the first free
+       residue. Every parted code at reltol 3e-4 and 5e-4 lies within that error of its threshold, so the
+       check on the extracted core is on the values.
+     - ``tools/accuracy.py`` on commit 63c5e81 (36 decks at tt, ss_cold and ff_cold, outside CI), tables in
+       the converter testbench notes, section Accuracy. The schematic core was not rerun and stays on the
+       pending list.

@@ -285,3 +285,15 @@ Release of the frame set-up
 Unknown pins before reset
    The RTL's flip-flops are unknown in Icarus until the first reset edge, so the DAC bridges saw unknown
    values for 50 ps. The wrapper holds its pins low while reset is asserted.
+
+Lean sequencer at its budget
+   With each repeat evaluated before the next and 20 fraction bits, the first lean version synthesized to
+   5,243 cells and 77,137 um2, 0.4 % under half of the first design. One adder served every step through input
+   multiplexers of up to ten sources, and the synchronous reset put a gate in front of every flip-flop. A
+   second adder for the backward sum and the repeat sums, an asynchronous reset, no stored ga and gb words
+   (only their reciprocals are used) and one held zero-frame average brought it to 4,119 cells and 65,340 um2.
+
+Chain shift in Icarus
+   The chain was first shifted by a for loop over the packed weight and estimate arrays. Verilator and Yosys
+   elaborated it, but Icarus rejected the non-constant index, so the co-simulation image did not build. The
+   chain is now shifted as one concatenation.
