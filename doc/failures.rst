@@ -256,6 +256,15 @@ Offset in the test-mode frames
    residue of the circuit. It now divides by the feedback factor plus one, which a known 1 mV input offset
    supports (design failures, summing-node short during reset).
 
+Sign-off configuration
+----------------------
+
+Records of the out-of-reach row
+   converter_cpu first named its three attempts as sentences in out_of_reach, which signoff reads as the paths
+   of three record files. ``signoff validate`` accepted the configuration, but the judgement of the rows
+   stopped with "File name too long", so the CI run of commit eb31cf3 ended SIGNOFF FAIL after every bench had
+   run, and the faults could not run against it. The attempts are now three files in ``doc/attempts/``.
+
 Sequencer
 ---------
 
