@@ -612,9 +612,10 @@ while converter_cpu is unmet.
 CPU ledger
 ----------
 
-The ledger gives each bench's CPU time at one corner, measured with ``/usr/bin/time`` around ``signoff sim``
-at tt on a loaded machine (the converter from its decks' analysis times above, the MDAC core configuration
-from one whole ``signoff run``), and the number of runs that CI makes of it.
+The ledger gives each bench's CPU time a run and the number of runs that CI makes of it. The converter, model
+and flow figures are those that the benches printed in the CI run of commit a603408. The others were measured
+earlier with ``/usr/bin/time`` around ``signoff sim`` at tt on a loaded machine, and the MDAC core
+configuration from one whole ``signoff run``, on circuits that have not changed since.
 
 .. list-table::
    :header-rows: 1
@@ -624,21 +625,21 @@ from one whole ``signoff run``), and the number of runs that CI makes of it.
      - runs in CI
      - CPU in CI, min
    * - converter
-     - 65 to 76 min on a loaded machine
+     - 40.8 to 45.7 min under CI load
      - 4 corners and 3 samples at tt
-     - about 500
+     - about 294
    * - sequencer (Verilator bench, Icarus reset test)
      - 0.5 min
      - 1, and 1 for the frame-order fault
      - 1
    * - model (block runs and the behavioural model)
-     - 2.1 to 3.0 min
+     - 1.3 to 1.4 min under CI load
      - 4, and 4 for the OTA fault
-     - 20
+     - 13
    * - flow (stock OpenROAD flow of the sequencer, slow and fast corners)
-     - 89 to 100 min under load, 50 to 56 min of wall time on 2 threads
-     - none, not in the configuration
-     - 0
+     - 16.9 min in CI, on 2 threads
+     - 1
+     - 17
    * - settle
      - 4.3 min
      - 4
@@ -672,10 +673,9 @@ from one whole ``signoff run``), and the number of runs that CI makes of it.
      - 1
      - 1
 
-The whole of .ci/run took 629 CPU-minutes in the CI run of commit 8dc5c68 (85 minutes on 8 cores), against
-the 200 of the budget, 615 in the CI run of commit 4b299b2 and 705 in the CI run of commit a05abda before
-KLU. The converter is the whole excess. In the CI run of 8dc5c68, with seven converter runs sharing 8 cores,
-the converter printed 76.4 to 88.5 CPU-minutes a corner and 74.3 to 75.6 for each mismatch sample, with the
-sequencer's co-simulation in its frames, and the model bench 2.8 to 3.0. The three planted faults of the
-converter's configuration took 221 s of wall time together, most of it the model bench at four corners for
-the OTA fault.
+CI's bound is 90 minutes on 8 cores with the flow in, and its wall time is its CPU time over the cores. The
+whole of .ci/run took 348.1 CPU-minutes and 52 minutes on 8 cores in the CI run of commit a603408, with the
+converter at reltol 5e-4 and the lean sequencer's flow in the configuration. It took 629 CPU-minutes and 85
+minutes in the CI run of commit 8dc5c68, with the converter at reltol 3e-4 and no flow, and 705 in the CI run
+of commit a05abda before KLU. The converter is still most of it. Seven converter runs start together and
+share the 8 cores with the other benches, and the flow runs once they are done.

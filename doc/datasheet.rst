@@ -38,7 +38,7 @@ untrimmed offset never clips a full-scale input. The offset D_s(0) is left in.
 Performance
 -----------
 
-Every figure below is from the CI run of commit 8dc5c68, with the offset untrimmed. "Transistors" figures come
+Every figure below is from the CI run of commit a603408, with the offset untrimmed. "Transistors" figures come
 from the whole converter in ngspice with the extracted MDAC core, "schematic" from block benches, and "model"
 from the behavioural model fed by block runs of the same corner. DC error, INL and DNL are endpoint corrected.
 
@@ -61,38 +61,38 @@ from the behavioural model fed by block runs of the same corner. DC error, INL a
      - transistors
    * - DC error, eight inputs, LSB
      - calibrated
-     - 0.064
+     - 0.066
      - 0.069
-     - 0.072
-     - 0.108
+     - 0.070
+     - 0.111
      - transistors
    * - DC error, three mismatch samples at tt, LSB
      - calibrated
-     - 0.086, 0.084, 0.042
+     - 0.085, 0.086, 0.042
      -
      -
      -
      - transistors
    * - INL, worst of ten seeds, LSB
      - nominal / calibrated
-     - 0.43 / 0.14
-     - 0.47 / 0.15
-     - 0.42 / 0.18
+     - 0.43 / 0.16
+     - 0.47 / 0.18
+     - 0.44 / 0.17
      - 0.44 / 0.19
      - model
    * - DNL, worst of ten seeds, LSB
      - nominal / calibrated
      - 0.37 / 0.21
-     - 0.41 / 0.23
-     - 0.38 / 0.23
-     - 0.30 / 0.22
+     - 0.39 / 0.24
+     - 0.39 / 0.22
+     - 0.30 / 0.20
      - model
    * - SFDR, full-scale tone near Nyquist, worst of ten seeds, dB
      - nominal / calibrated
-     - 73.6 / 86.1
-     - 72.0 / 85.8
-     - 73.3 / 83.8
-     - 73.1 / 84.4
+     - 73.6 / 86.2
+     - 72.0 / 85.9
+     - 73.3 / 84.7
+     - 73.1 / 84.7
      - model
    * - SNDR, the same, dB
      - nominal / calibrated
@@ -268,7 +268,7 @@ fixed-seed samples of the offset and comparator benches give the mismatch sigmas
 matching is the kit's coefficient, and the summing-node capacitance is the drawn wiring plus the input pair's
 gate capacitance. The model converts with nominal and with calibrated weights (ten damped passes on its own
 test-mode frames) and reports the worst seed. The figures below are model figures, from the model bench in
-the CI run of commit 8dc5c68.
+the CI run of commit a603408.
 
 .. list-table::
    :header-rows: 1
@@ -279,35 +279,35 @@ the CI run of commit 8dc5c68.
      - ss_cold
      - ff_cold
    * - SFDR, calibrated / raw, dB
-     - 86.1 / 73.6
-     - 85.8 / 72.0
-     - 83.8 / 73.3
-     - 84.4 / 73.1
+     - 86.2 / 73.6
+     - 85.9 / 72.0
+     - 84.7 / 73.3
+     - 84.7 / 73.1
    * - SNDR, calibrated / raw, dB
      - 61.3 / 60.9
      - 61.0 / 60.5
      - 61.5 / 60.9
      - 61.5 / 60.9
    * - INL, calibrated / raw, LSB
-     - 0.14 / 0.43
-     - 0.15 / 0.47
-     - 0.18 / 0.42
+     - 0.16 / 0.43
+     - 0.18 / 0.47
+     - 0.17 / 0.44
      - 0.19 / 0.44
    * - DNL, calibrated / raw, LSB
      - 0.21 / 0.37
-     - 0.23 / 0.41
-     - 0.23 / 0.38
-     - 0.22 / 0.30
+     - 0.24 / 0.39
+     - 0.22 / 0.39
+     - 0.20 / 0.30
    * - calibrated SFDR at +6 / -6 mV of OTA offset, dB
-     - 75.2 / 75.5
-     - 78.9 / 78.6
-     - 75.2 / 75.2
-     - 71.7 / 71.6
+     - 74.4 / 74.7
+     - 78.4 / 79.1
+     - 75.2 / 74.4
+     - 71.3 / 71.3
    * - largest output word, LSB
      - 529
-     - 525
-     - 528
-     - 532
+     - 526
+     - 529
+     - 533
 
 The calibrated SFDR holds above 68 dB only while the OTA offset with pedestal stays within about 6 mV. The
 model bench's eight-sample sigma of the offset is 1.34 to 1.41 mV over the corners, and the offset bench

@@ -8,5 +8,5 @@ prediction. The review's measurements on deck dc3 and frames a_up and gb_dn show
 minutes. PSP evaluation is 74 % of a deck's CPU, every MOS instance carries 7 internal nodes, an idle device
 costs as much as a switching one, and 323 time points fall in each half-period. No simulator option kept the
 answers with more than 17 % gained (reltol 5e-4), and merged fingers would share one mismatch draw. reltol
-5e-4 then passed the accuracy check and brought a corner to 46.4 to 51.4 CPU-minutes in the CI run of commit
-eb31cf3, against 20 (converter testbench notes, sections Accuracy, Run time and CPU ledger).
+5e-4 then passed the accuracy check and brought a corner to 40.8 to 45.7 CPU-minutes in the CI run of commit
+a603408, against 20 (converter testbench notes, sections Accuracy, Run time and CPU ledger).

@@ -30,9 +30,9 @@ The figures below come from transistor-level runs in ngspice with the kit's mode
 hand-written SPICE upper levels, and the MDAC core extracted from its Magic layout wherever a bench
 instantiates it: loop, settle, offset, the model's step decks and the converter) and from the behavioural
 model fed by block runs at the same corner. The OTA and noise rows are schematic rows. Every figure is from
-the run of `bash .ci/run` in a fresh clone of commit 8dc5c68, whose `signoff run signoff/ansca.toml` ended
-SIGNOFF OPEN with only pending rows failing (25 of 29 spec items and 3 of 3 planted faults passed), and whose
-`signoff run signoff/mdac_core.toml` ended SIGNOFF PASS.
+the run of `bash .ci/run` in a fresh clone of commit a603408, whose `signoff run signoff/ansca.toml` ended
+SIGNOFF OPEN with only the pending row converter_cpu failing, and whose `signoff run signoff/mdac_core.toml`
+ended SIGNOFF PASS. That run took 52 minutes on 8 cores and 348.1 CPU-minutes.
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -43,20 +43,22 @@ SIGNOFF OPEN with only pending rows failing (25 of 29 spec items and 3 of 3 plan
 | noise (stretch) | input-referred noise, mV rms, estimate from .noise (schematic) | <= 0.5 | 0.167 | 0.211 | 0.148 | 0.145 |
 | bias_startup | start-up, from vdd passing 3.0 V, worse of 10 us and 100 ns ramps, us | <= 5 | 0.154 | 0.235 | 0.175 | 0.111 |
 | conversion_typ, conversion | endpoint-corrected DC error, nominal weights, LSB | <= 4 at tt, <= 8 | 0.18 | 0.19 | 0.21 | 0.19 |
-| dc_error_cal | the same after calibration from the transistor frames, LSB | <= 4 | 0.064 | 0.069 | 0.072 | 0.108 |
-| dc_error_cal_typ | the same at tt, three mismatch samples, LSB | <= 2 | 0.086, 0.084, 0.042 | | | |
+| dc_error_cal | the same after calibration from the transistor frames, LSB | <= 4 | 0.066 | 0.069 | 0.070 | 0.111 |
+| dc_error_cal_typ | the same at tt, three mismatch samples, LSB | <= 2 | 0.085, 0.086, 0.042 | | | |
 | power | power while converting, mW | <= 6 at tt | 1.86 | | | |
-| gain_weight_a, gain_weight_b | test-mode gain, model against transistors, set A / set B, % | <= 0.2 | 0.032 / 0.031 | 0.035 / 0.034 | 0.034 / 0.034 | 0.029 / 0.029 |
-| sfdr | SFDR, full-scale tone near Nyquist, calibrated, worst of ten seeds, dB (model) | >= 68 | 86.1 | 85.8 | 83.8 | 84.4 |
+| gain_weight_a, gain_weight_b | test-mode gain, model against transistors, set A / set B, % | <= 0.2 | 0.030 / 0.030 | 0.019 / 0.017 | 0.032 / 0.032 | 0.023 / 0.023 |
+| sfdr | SFDR, full-scale tone near Nyquist, calibrated, worst of ten seeds, dB (model) | >= 68 | 86.2 | 85.9 | 84.7 | 84.7 |
 | sndr (stretch) | SNDR, the same, dB (model) | >= 58 | 61.3 | 61.0 | 61.5 | 61.5 |
 | sequencer_bench, sequencer_reset | failed checks of the Verilator bench / unknown outputs after reset in Icarus | 0 / 0 | 0 / 0 | | | |
-| gain_a_phys, gain_b_phys (project) | test-mode gain against physical gain, set A / set B, % | <= 0.05 | 0.028 / 0.016 | 0.021 / 0.011 | 0.024 / 0.016 | 0.032 / 0.018 |
+| flow_violations, setup_slack, hold_slack | the sequencer through the stock OpenROAD flow: violations / worst setup and hold slack at the slow and fast corners with 5 % derate, ns | 0 / >= 0 / >= 0 | 0 / 47.9 / 0.124 | | | |
+| sequencer_cells, sequencer_area (project) | the sequencer after the flow's synthesis: cells / cell area, um2 | <= 5,629 / <= 77,418 | 4,119 / 65,340 | | | |
+| gain_a_phys, gain_b_phys (project) | test-mode gain against physical gain, set A / set B, % | <= 0.05 | 0.027 / 0.016 | 0.020 / 0.012 | 0.025 / 0.015 | 0.032 / 0.018 |
 | ota_offset (project) | OTA offset and pedestal, mean - 3 sigma / mean + 3 sigma of 20 samples, mV (extracted) | +-6 | -3.58 / 3.34 | -3.50 / 3.25 | | -3.70 / 3.41 |
 | comparator_offset (project) | upper and lower threshold, mean - 3 sigma / mean + 3 sigma of 20 samples, mV | +-60 | -49.8 / 40.3, -31.3 / 40.0 | | -47.4 / 38.6, -30.5 / 37.4 | |
 | bootsw_ron, bootsw_vgs (project) | input switch on-resistance, ohm / boosted Vgs, V | <= 100 / <= 3.3 | 38.9 / 2.91 | 66.2 / 2.70 | 35.1 / 2.68 | 25.4 / 3.08 |
 | comparator_delay (project) | decision with 10 mV overdrive, ns | <= 4 | 0.42 | 0.68 | 0.42 | 0.29 |
 | code_mismatches (project) | output code against DAC switch code | 0 | 0 | 0 | 0 | 0 |
-| converter_cpu (project) | CPU time of the converter testbench under CI load, min | <= 20 | 84.7 | 76.4 | 83.9 | 88.5 |
+| converter_cpu (project, out of reach) | CPU time of the converter testbench under CI load, min | <= 20 | 43.9 | 40.8 | 43.6 | 45.7 |
 
 The model bench also prints the figures with nominal weights and at the OTA offset limits of review case R1;
 the datasheet lists them. `doc/crossings.rst` holds the shortest bench of every block at the four crossings
@@ -64,15 +66,22 @@ of the specification's ranges, all met. The drawn core measures 167.1 x 158.2 um
 `doc/plots/mdac_core_layout.png` shows it. The summing nodes are shorted while neither set amplifies and the
 OTA is out of reset, which removed a memory of the previous residue that had cost the sets 0.24 to 0.8 % of
 gain, unequally. In the converter's test-mode frames the sequencer RTL drives the force pins through d_cosim
-and the decode's level shifters. The planted faults (bias start-up device, cascode-bias replicas without their
-triode devices, a capacitor unit left off the array, a frame-order slip in the sequencer) are all caught.
+and the decode's level shifters. The sequencer evaluates each repeat before the next, so a calibration pass
+takes 66 ms at 64 repeats a frame, and it routes in about 17 CPU-minutes. The planted faults (bias start-up
+device, cascode-bias replicas without their triode devices, a capacitor unit left off the array, a
+frame-order slip in the sequencer) are all caught.
 
-Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints. The
-converter testbench costs 76 to 89 CPU-minutes a corner under CI load against its 20 after three recorded
-attempts, so the CI run of 8dc5c68 took 629 CPU-minutes (85 minutes on 8 cores) against 200 and cannot finish
-on a 2-core machine. For the same reason the sequencer's flow, which routes clean outside CI, and the
-calibrated DC error under mismatch at ff_cold are not in the configuration. The testbench's integration
-settings move late decisions of some frames against a tight-tolerance reference (converter_accuracy).
+The calibrated DC error under mismatch at ff_cold, the worst corner for it, is measured outside CI by `make
+mismatch`, because three more converter runs do not fit CI. On the circuit of commit 63c5e81 its three
+fixed-seed samples gave 0.037, 0.065 and 0.132 LSB against the specification's 4 (`doc/mismatch.rst`).
+
+Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints. Two remain.
+converter_cpu is out of reach after three recorded attempts (`doc/attempts/`): the converter testbench costs
+41 to 46 CPU-minutes a corner under CI load against its 20, because ngspice spends them evaluating the kit's
+PSP devices. CI's wall time is therefore its CPU time over the cores. It needs about 8 cores, and on a 2-core
+machine it cannot finish within 120 minutes while this row is unmet. converter_accuracy holds the accuracy
+check of the schematic core, which was last run on an older circuit and missed there by one late decision. The
+extracted core, which every converter bench simulates, meets the check at the testbench's reltol 5e-4.
 
 ## Commands
 
