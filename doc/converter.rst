@@ -677,5 +677,7 @@ CI's bound is 90 minutes on 8 cores with the flow in, and its wall time is its C
 whole of .ci/run took 348.1 CPU-minutes and 52 minutes on 8 cores in the CI run of commit a603408, with the
 converter at reltol 5e-4 and the lean sequencer's flow in the configuration. It took 629 CPU-minutes and 85
 minutes in the CI run of commit 8dc5c68, with the converter at reltol 3e-4 and no flow, and 705 in the CI run
-of commit a05abda before KLU. The converter is still most of it. Seven converter runs start together and
+of commit a05abda before KLU. A second CI run, of commit b938fc0 with the same benches, took 266.1
+CPU-minutes and 39 minutes, with the converter at 31.3 to 34.9 CPU-minutes a run and the flow at 10.8, so the
+same work varies by about a quarter with the machine. The converter is still most of it. Seven converter runs start together and
 share the 8 cores with the other benches, and the flow runs once they are done.

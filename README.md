@@ -32,7 +32,10 @@ instantiates it: loop, settle, offset, the model's step decks and the converter)
 model fed by block runs at the same corner. The OTA and noise rows are schematic rows. Every figure is from
 the run of `bash .ci/run` in a fresh clone of commit a603408, whose `signoff run signoff/ansca.toml` ended
 SIGNOFF OPEN with only the pending row converter_cpu failing, and whose `signoff run signoff/mdac_core.toml`
-ended SIGNOFF PASS. That run took 52 minutes on 8 cores and 348.1 CPU-minutes.
+ended SIGNOFF PASS. That run took 52 minutes on 8 cores and 348.1 CPU-minutes. A second CI run, of commit b938fc0, which
+changed only documents, plots and pending reasons, gave the same figures and verdicts in 39 minutes and 266.1
+CPU-minutes, with the converter at 31.3 to 34.9 CPU-minutes a corner against 39.7 to 45.7, so the CPU time of
+the same work varies by about a quarter with the machine.
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
