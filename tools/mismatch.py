@@ -33,7 +33,7 @@ def toml_value(value):
     return repr(value)
 
 
-def table(name, entries, array=False):
+def toml_table(name, entries, array=False):
     head = f"[[{name}]]" if array else f"[{name}]"
     return [head, *(f"{key} = {toml_value(value)}" for key, value in entries.items()), ""]
 
@@ -44,15 +44,15 @@ def configuration(limit):
     project = tomllib.loads((ROOT / "signoff" / "ansca.toml").read_text())
     locked = tomllib.loads((ROOT / "signoff" / "ansca.limits.toml").read_text())
     lines = [f"kind = {toml_value(locked['kind'])}", f"kit = {toml_value(locked['kit'])}", ""]
-    lines += table("models", locked["models"])
+    lines += toml_table("models", locked["models"])
     for corner in locked["corner"]:
-        lines += table("corner", corner, array=True)
-    lines += table("library", project["library"])
+        lines += toml_table("corner", corner, array=True)
+    lines += toml_table("library", project["library"])
     for cell in project["cell"]:
-        lines += table("cell", cell, array=True)
-    lines += table("spice", project["spice"])
-    lines += table("bench", next(entry for entry in project["bench"] if entry["name"] == "converter"), array=True)
-    lines += table("spec", {
+        lines += toml_table("cell", cell, array=True)
+    lines += toml_table("spice", project["spice"])
+    lines += toml_table("bench", next(entry for entry in project["bench"] if entry["name"] == "converter"), array=True)
+    lines += toml_table("spec", {
         "name": ROW,
         "figure": "converter.dc_err_cal_lsb",
         "max": limit,
@@ -100,7 +100,7 @@ def simulate(limit):
     print(done.stdout + done.stderr, end="")
 
 
-def table(limit):
+def write_table(limit):
     """doc/mismatch.rst from the last run's folders. Returns the number of samples that miss the limit."""
     try:
         run = json.loads((FOLDER / "run.json").read_text())
@@ -158,7 +158,7 @@ def main():
     limit = next(row["max"] for row in locked["spec"] if row["name"] == "dc_error_cal")
     if not arguments.table:
         simulate(limit)
-    return 1 if table(limit) else 0
+    return 1 if write_table(limit) else 0
 
 
 if __name__ == "__main__":
