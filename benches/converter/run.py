@@ -244,7 +244,7 @@ def predicted_gains(environment, folder):
     bench.model_units(netlist)
     _, sweep = bench.simulate("ota_sweep", bench.sweep_deck(environment), bench.SWEEP_MEASURES, folder)
     _, step = bench.simulate("small_step", bench.step_deck(environment, bench.SMALL_REFERENCE),
-                             ["start", "final", "window"], folder)
+                             bench.SMALL_STEP_MEASURES, folder)
     table = bench.ota_table(sweep)
     found = Parameters.from_mapping({
         "vref": bench.VREF,

@@ -31,6 +31,7 @@ SWEEP_MEASURES = ["input_cgs", "input_cgd"] + [f"{kind}_{index}" for index in ra
                                                for kind in ("vout", "vsum")]
 
 # step decks: set a amplifies a dac step from reset, the small one inside the linear range
+SMALL_STEP_MEASURES = ["start", "final", "window"]
 TRACK_END = 100e-9
 AMPLIFY = 104e-9
 STEP_STOP = 404e-9
@@ -295,7 +296,7 @@ def plan(environment):
     jobs = {
         "sweep": (sweep_deck(environment), SWEEP_MEASURES),
         "step_large": (step_deck(environment, LARGE_REFERENCE), ["start", "final", "time_10", "time_40"]),
-        "step_small": (step_deck(environment, SMALL_REFERENCE), ["start", "final", "window"]),
+        "step_small": (step_deck(environment, SMALL_REFERENCE), SMALL_STEP_MEASURES),
         "noise": (wrap("ansca model bench, noise", environment["header"], environment["netlist"],
                        "benches/noise.sp"), ["residue_uv"]),
     }
