@@ -90,11 +90,15 @@ def write_deck(name, setting, environment):
 
 
 def prepare(name, corner, setting, environment, out, spiceinit):
+    """The deck's folder. A result kept from an earlier run is used only while its deck is unchanged."""
     work = out / setting / corner / name
-    if not (work / "result.json").is_file():
-        work.mkdir(parents=True, exist_ok=True)
-        (work / "deck.sp").write_text(write_deck(name, setting, environment))
-        shutil.copy(spiceinit, work / ".spiceinit")
+    work.mkdir(parents=True, exist_ok=True)
+    text = write_deck(name, setting, environment)
+    deck = work / "deck.sp"
+    if not deck.is_file() or deck.read_text() != text:
+        (work / "result.json").unlink(missing_ok=True)
+        deck.write_text(text)
+    shutil.copy(spiceinit, work / ".spiceinit")
     return work
 
 
@@ -223,6 +227,7 @@ def main():
     print("cpu_s " + " ".join(f"{setting}={seconds:.0f}" for setting, seconds in total.items()))
     if len(candidates) > 1:
         print(f"cpu_ratio {candidates[-1]}/{candidates[0]} = {total[candidates[-1]] / total[candidates[0]]:.3f}")
+
 
 if __name__ == "__main__":
     try:
