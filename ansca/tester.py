@@ -85,16 +85,18 @@ def control_word(repeats, first_frame=0, test_mode=False):
     return (int(test_mode) << 15) | (first_frame << 8) | (repeats - 1)
 
 
+def msb_first(word, width):
+    return [(word >> index) & 1 for index in reversed(range(width))]
+
+
 def load_bits(weights, repeats, first_frame=0, test_mode=False):
     """Bits for sdi in shift order, each word msb first: the four steps, 1/ga, 1/gb, 1/N, the control word."""
     bits = []
     for value in weights[:4]:
-        word = to_word(value)
-        bits += [(word >> index) & 1 for index in reversed(range(WORD_BITS))]
+        bits += msb_first(to_word(value), WORD_BITS)
     for word in inverse_words(weights, repeats):
-        bits += [(word >> index) & 1 for index in reversed(range(INVERSE_BITS))]
-    control = control_word(repeats, first_frame, test_mode)
-    bits += [(control >> index) & 1 for index in reversed(range(CONTROL_BITS))]
+        bits += msb_first(word, INVERSE_BITS)
+    bits += msb_first(control_word(repeats, first_frame, test_mode), CONTROL_BITS)
     return bits
 
 
