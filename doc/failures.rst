@@ -265,6 +265,12 @@ Records of the out-of-reach row
    stopped with "File name too long", so the CI run of commit eb31cf3 ended SIGNOFF FAIL after every bench had
    run, and the faults could not run against it. The attempts are now three files in ``doc/attempts/``.
 
+Two writers of one name in the mismatch script
+   ``tools/mismatch.py`` first named both its TOML table writer and its document table writer ``table``. The
+   second definition shadowed the first, so ``make mismatch`` stopped with a TypeError while it wrote its
+   configuration, before any run. The recorded samples had run on an earlier copy of the script. The writers
+   are now ``toml_table`` and ``write_table``, and the table of the recorded run was rewritten identically.
+
 Sequencer
 ---------
 
