@@ -89,7 +89,8 @@ set num_threads=1
 * 1 Tohm from every node to ground lets the operating point converge at every corner
 option rshunt=1e12
 save xstep.outp xstep.outn xfinal.outp xfinal.outn xrun.outp xrun.outn xrunfinal.outp xrunfinal.outn
-tran 2n 560n
+* largest step 0.5 ns: 2 ns read the slow corners' error a quarter low, and 0.25 ns change it by < 1 uV
+tran 0.5n 560n
 
 * from reset: 60 ns after p1 rises at 266.67 ns
 let rstep = v(xstep.outp) - v(xstep.outn)
