@@ -613,9 +613,11 @@ CPU ledger
 ----------
 
 The ledger gives each bench's CPU time a run and the number of runs that CI makes of it. The converter, model
-and flow figures are those that the benches printed in the CI run of commit a603408. The others were measured
-earlier with ``/usr/bin/time`` around ``signoff sim`` at tt on a loaded machine, and the MDAC core
-configuration from one whole ``signoff run``, on circuits that have not changed since.
+and flow figures are those that the benches printed in the CI run of commit a603408. The settle figure was
+measured with ``/usr/bin/time`` around ``signoff sim`` at each of the four corners, run at once on 8 cores, on
+commit 4f722f8. The others were measured earlier with ``/usr/bin/time`` around ``signoff sim`` at tt on a
+loaded machine, and the MDAC core configuration from one whole ``signoff run``, on circuits that have not
+changed since.
 
 .. list-table::
    :header-rows: 1
@@ -640,10 +642,10 @@ configuration from one whole ``signoff run``, on circuits that have not changed 
      - 16.9 min in CI, on 2 threads
      - 1
      - 17
-   * - settle
-     - 4.3 min
+   * - settle (steps of at most 0.5 ns)
+     - 2.7 to 3.4 min
      - 4
-     - 17
+     - 12
    * - startup
      - 36 s
      - 4, and 4 for the start-up fault

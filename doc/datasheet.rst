@@ -35,11 +35,16 @@ with Cs of 7 and Cf of 8 units of 59 fF per side. The host reconstructs a conver
 and rounds it to a signed 11-bit word with an LSB of 2 V/1024. The word covers -2 V to +2 V, so the
 untrimmed offset never clips a full-scale input. The offset D_s(0) is left in.
 
+The boost capacitors of the input switches charge only while trk is low, so after power-up a conversion is
+valid only once trk has been low, and the first conversion of a phase sequence that starts in tracking is to
+be discarded.
+
 Performance
 -----------
 
 Every figure below is from the CI run of commit a603408, with the offset untrimmed. "Transistors" figures come
-from the whole converter in ngspice with the extracted MDAC core, "schematic" from block benches, and "model"
+from the whole converter in ngspice with the extracted MDAC core (each DC figure from the single conversion of
+its deck, which tracks from the deck's start), "schematic" from block benches, and "model"
 from the behavioural model fed by block runs of the same corner. DC error, INL and DNL are endpoint corrected.
 
 .. list-table::
@@ -123,7 +128,8 @@ mismatch`` outside CI on the circuit of commit 63c5e81 at reltol 3e-4 (Calibrate
 weights (``tools/plot_dc.py`` on the run's decision record), ``doc/plots/spectrum_tt.png`` and
 ``doc/plots/inl_tt.png`` the model's spectrum and INL at tt for the seed with the lowest calibrated SFDR
 (``tools/plot_model.py`` on the run's model parameters), and ``doc/plots/settle_tt.png`` the settling steps
-at tt (``tools/plot_benches.py`` on the run's settle deck).
+at tt (``tools/plot_benches.py`` on the settle deck of ``signoff sim`` at commit 4f722f8, with steps of at most
+0.5 ns).
 
 ``doc/plots/loop_tt.png`` shows the differential loop gain of the extracted MDAC core in the amplify phase of
 set A at tt (``tools/plot_benches.py`` on the loop deck of ``signoff sim`` at commit 175d6a8): 28.0 MHz of

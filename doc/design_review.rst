@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before circuit work by reading and hand calculation, and the numeric check of the
 calibration equations found two more faults. A second review of the plan added the cases R1 to R3, the review
 of the first circuit and its short added V1 to V8, and the review of the drawn core, the model and the sequencer added X1 to
-X7. Each finding is listed with its failing case, its severity, the fix and the test or run that covers it. A finding
+X7, and a review of the documents X8. Each finding is listed with its failing case, its severity, the fix and the test or run that covers it. A finding
 marked *later* is covered by a part that is not built yet, and that part is on the pending list
 (signoff/pending).
 
@@ -60,7 +60,7 @@ marked *later* is covered by a part that is not built yet, and that part is on t
        amplify phase, and a 0.957 V step inside a running conversion (r1 = -0.04 V, set B forced to +1 so
        that its DAC charge comes with the step, r2 = -1.0 V, the largest the range allows). The row takes the
        worse. On the schematic core the step from reset was the harder one at tt (0.041 against 0.013 mV);
-       on the extracted core the running step is (0.035 against 0.030 mV at tt, and at every crossing).
+       on the extracted core the running step is (0.052 against 0.037 mV at tt, and at every crossing).
        Both steps stay until the four corners show the same.
    * - L1
      - Nominal weights already give 0.5 LSB DC error, so the calibration rows pass even when the
@@ -295,3 +295,8 @@ marked *later* is covered by a part that is not built yet, and that part is on t
      - ``tools/accuracy.py`` on commit 63c5e81 (36 decks at tt, ss_cold and ff_cold, outside CI), tables in
        the converter testbench notes, section Accuracy. The schematic core was not rerun and stays on the
        pending list.
+   * - X8
+     - The settle bench's 2 ns step read the slow corners' error a quarter low.
+     - minor
+     - Largest step 0.5 ns; the DC rows and power-up validity stated.
+     - Settle bench at every corner: 0.229 mV at ss_hot.
