@@ -47,9 +47,9 @@ the same work varies by about a quarter with the machine.
 | settling | residue error 60 ns after a 1 V step, worse of reset and running state, mV (extracted) | <= 0.5 | 0.052 | 0.229 | 0.212 | 0.029 |
 | noise (stretch) | input-referred noise, mV rms, estimate from .noise (schematic) | <= 0.5 | 0.167 | 0.211 | 0.148 | 0.145 |
 | bias_startup | start-up, from vdd passing 3.0 V, worse of 10 us and 100 ns ramps, us | <= 5 | 0.154 | 0.235 | 0.175 | 0.111 |
-| conversion_typ, conversion | endpoint-corrected DC error, nominal weights, each DC figure from the single conversion of its deck, which tracks from the deck's start, LSB | <= 4 at tt, <= 8 | 0.18 | 0.19 | 0.21 | 0.19 |
-| dc_error_cal | the same (single conversion of each deck from its start) after calibration from the transistor frames, LSB | <= 4 | 0.066 | 0.069 | 0.070 | 0.111 |
-| dc_error_cal_typ | the same (single conversion of each deck from its start) at tt, three mismatch samples, LSB | <= 2 | 0.085, 0.086, 0.042 | | | |
+| conversion_typ, conversion | endpoint-corrected DC error, nominal weights, each input the single conversion of its deck, which tracks from the deck's start, LSB | <= 4 at tt, <= 8 | 0.18 | 0.19 | 0.21 | 0.19 |
+| dc_error_cal | the same after calibration from the transistor frames, LSB | <= 4 | 0.066 | 0.069 | 0.070 | 0.111 |
+| dc_error_cal_typ | the same at tt, three mismatch samples, LSB | <= 2 | 0.085, 0.086, 0.042 | | | |
 | power | power while converting, mW | <= 6 at tt | 1.86 | | | |
 | gain_weight_a, gain_weight_b | test-mode gain, model against transistors, set A / set B, % | <= 0.2 | 0.030 / 0.030 | 0.019 / 0.017 | 0.032 / 0.032 | 0.023 / 0.023 |
 | sfdr | SFDR, full-scale tone near Nyquist, calibrated, worst of ten seeds, dB (model) | >= 68 | 86.2 | 85.9 | 84.7 | 84.7 |
