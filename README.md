@@ -47,23 +47,23 @@ the same work varies by about a quarter with the machine.
 | settling | residue error 60 ns after a 1 V step, worse of reset and running state, mV (extracted) | <= 0.5 | 0.052 | 0.229 | 0.212 | 0.029 |
 | noise (stretch) | input-referred noise, mV rms, estimate from .noise (schematic) | <= 0.5 | 0.167 | 0.211 | 0.148 | 0.145 |
 | bias_startup | start-up, from vdd passing 3.0 V, worse of 10 us and 100 ns ramps, us | <= 5 | 0.154 | 0.235 | 0.175 | 0.111 |
-| conversion_typ, conversion | endpoint-corrected DC error, nominal weights, each input the single conversion of its deck, which tracks from the deck's start, LSB | <= 4 at tt, <= 8 | 0.18 | 0.19 | 0.21 | 0.19 |
-| dc_error_cal | the same after calibration from the transistor frames, LSB | <= 4 | 0.066 | 0.069 | 0.070 | 0.111 |
-| dc_error_cal_typ | the same at tt, three mismatch samples, LSB | <= 2 | 0.085, 0.086, 0.042 | | | |
-| power | power while converting, mW | <= 6 at tt | 1.86 | | | |
-| gain_weight_a, gain_weight_b | test-mode gain, model against transistors, set A / set B, % | <= 0.2 | 0.030 / 0.030 | 0.019 / 0.017 | 0.032 / 0.032 | 0.023 / 0.023 |
+| conversion_typ, conversion | endpoint-corrected DC error, nominal weights, each input the single conversion of its deck, which tracks from the deck's start, LSB (extracted) | <= 4 at tt, <= 8 | 0.18 | 0.19 | 0.21 | 0.19 |
+| dc_error_cal | the same after calibration from the transistor frames, LSB (extracted) | <= 4 | 0.066 | 0.069 | 0.070 | 0.111 |
+| dc_error_cal_typ | the same at tt, three mismatch samples, LSB (extracted) | <= 2 | 0.085, 0.086, 0.042 | | | |
+| power | power while converting, mW (extracted) | <= 6 at tt | 1.86 | | | |
+| gain_weight_a, gain_weight_b | test-mode gain, model against transistors, set A / set B, % (model and extracted) | <= 0.2 | 0.030 / 0.030 | 0.019 / 0.017 | 0.032 / 0.032 | 0.023 / 0.023 |
 | sfdr | SFDR, full-scale tone near Nyquist, calibrated, worst of ten seeds, dB (model) | >= 68 | 86.2 | 85.9 | 84.7 | 84.7 |
 | sndr (stretch) | SNDR, the same, dB (model) | >= 58 | 61.3 | 61.0 | 61.5 | 61.5 |
 | sequencer_bench, sequencer_reset | failed checks of the Verilator bench / unknown outputs after reset in Icarus | 0 / 0 | 0 / 0 | | | |
 | flow_violations, setup_slack, hold_slack | the sequencer through the stock OpenROAD flow: violations / worst setup and hold slack at the slow and fast corners with 5 % derate, ns | 0 / >= 0 / >= 0 | 0 / 47.9 / 0.124 | | | |
 | sequencer_cells, sequencer_area (project) | the sequencer after the flow's synthesis: cells / cell area, um2 | <= 5,629 / <= 77,418 | 4,119 / 65,340 | | | |
-| gain_a_phys, gain_b_phys (project) | test-mode gain against physical gain, set A / set B, % | <= 0.05 | 0.027 / 0.016 | 0.020 / 0.012 | 0.025 / 0.015 | 0.032 / 0.018 |
+| gain_a_phys, gain_b_phys (project) | test-mode gain against physical gain, set A / set B, % (extracted) | <= 0.05 | 0.027 / 0.016 | 0.020 / 0.012 | 0.025 / 0.015 | 0.032 / 0.018 |
 | ota_offset (project) | OTA offset and pedestal, mean - 3 sigma / mean + 3 sigma of 20 samples, mV (extracted) | +-6 | -3.58 / 3.34 | -3.50 / 3.25 | | -3.70 / 3.41 |
-| comparator_offset (project) | upper and lower threshold, mean - 3 sigma / mean + 3 sigma of 20 samples, mV | +-60 | -49.8 / 40.3, -31.3 / 40.0 | | -47.4 / 38.6, -30.5 / 37.4 | |
-| bootsw_ron, bootsw_vgs (project) | input switch on-resistance, ohm / boosted Vgs, V | <= 100 / <= 3.3 | 38.9 / 2.91 | 66.2 / 2.70 | 35.1 / 2.68 | 25.4 / 3.08 |
-| comparator_delay (project) | decision with 10 mV overdrive, ns | <= 4 | 0.42 | 0.68 | 0.42 | 0.29 |
-| code_mismatches (project) | output code against DAC switch code | 0 | 0 | 0 | 0 | 0 |
-| converter_cpu (project, out of reach) | CPU time of the converter testbench under CI load, min | <= 20 | 43.9 | 40.8 | 43.6 | 45.7 |
+| comparator_offset (project) | upper and lower threshold, mean - 3 sigma / mean + 3 sigma of 20 samples, mV (schematic) | +-60 | -49.8 / 40.3, -31.3 / 40.0 | | -47.4 / 38.6, -30.5 / 37.4 | |
+| bootsw_ron, bootsw_vgs (project) | input switch on-resistance, ohm / boosted Vgs, V (schematic) | <= 100 / <= 3.3 | 38.9 / 2.91 | 66.2 / 2.70 | 35.1 / 2.68 | 25.4 / 3.08 |
+| comparator_delay (project) | decision with 10 mV overdrive, ns (schematic) | <= 4 | 0.42 | 0.68 | 0.42 | 0.29 |
+| code_mismatches (project) | output code against DAC switch code (extracted) | 0 | 0 | 0 | 0 | 0 |
+| converter_cpu (project, out of reach) | CPU time of the converter testbench under CI load, min (extracted) | <= 20 | 43.9 | 40.8 | 43.6 | 45.7 |
 
 The model bench also prints the figures with nominal weights and at the OTA offset limits of review case R1;
 the datasheet lists them. `doc/crossings.rst` holds the shortest bench of every block at the four crossings
